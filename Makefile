@@ -1,0 +1,44 @@
+# Jasra build and checks
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CONFIG := signoff/jasra.toml
+
+CELLS := ota cmfb bias mdac comparator ladder decode phasegen
+SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
+
+.PHONY: all netlists stage test check signoff pending yield200 clean
+
+all: netlists stage
+
+netlists: $(NETLISTS)
+
+# xschem needs its user folder; parallel starts need the in-memory undo
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/xschem/$*.log; exit 1; }
+
+stage: netlists
+	signoff sim $(CONFIG) stage_function --corner tt
+
+test: netlists
+	tclsh tests/all.tcl
+
+signoff: netlists
+	signoff run $(CONFIG)
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+check: test signoff pending
+
+# 200 mismatch samples of the settling bench at 1.62 V; the result is kept even when it fails
+yield200: netlists
+	signoff sim $(CONFIG) stage_settle --corner ss_hot --samples 200 --at vdd=1.62 | tee doc/runs/yield200.txt
+
+clean:
+	rm -rf build
