@@ -1,0 +1,57 @@
+* Jasra stage settling: 1 V residue steps with a stretched amplify phase
+.include $ROOT/spice/jasra.spice
+.include $ROOT/spice/subadc.spice
+
+* TIMING
+* One warm-up conversion, the full-scale pair (+0.5 V, -0.5 V) and the D = 0 pair (+0.1 V, -0.1 V).
+* Phase 1 is the clock's high half (50 ns); phase 2 is stretched to 90 ns so the residue is final.
+.param tsample=50n tamplify=90n tperiod={tsample+tamplify}
+.param level_cm=0.75 level_cmi=0.95 half_ref=0.25
+* Next-stage caps are preset beyond full scale, opposite to the coming residue, so the output travels over 1 V
+.param preset=0.45
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vcm vcm 0 {level_cm}
+vcmi vcmi 0 {level_cmi}
+vrefp vrefp 0 {level_cm+half_ref}
+vrefn vrefn 0 {level_cm-half_ref}
+
+* CLOCK
+vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n {tsample-0.2n} {tperiod})
+rclk clk_source clk 100
+
+* INPUT, changed in the middle of each amplify phase
+vinp sinp 0 pwl(0 {level_cm+0.15} 100n {level_cm+0.15} 101n {level_cm+0.25} 240n {level_cm+0.25} 241n {level_cm-0.25}
++ 380n {level_cm-0.25} 381n {level_cm+0.05} 520n {level_cm+0.05} 521n {level_cm-0.05})
+vinn sinn 0 pwl(0 {level_cm-0.15} 100n {level_cm-0.15} 101n {level_cm-0.25} 240n {level_cm-0.25} 241n {level_cm+0.25}
++ 380n {level_cm+0.25} 381n {level_cm-0.05} 520n {level_cm-0.05} 521n {level_cm+0.05})
+rinp sinp vinp 500
+rinn sinn vinn 500
+
+* STAGE
+xstage vdd 0 clk vinp vinn vrefp vrefn vcm vcmi voutp voutn dhi dlo p1 p1b p1e p1eb p2 p2b p2e p2eb jasra
+
+* NEXT-STAGE LOAD
+* A second mdac on the swapped phases. Its summing nodes sit at vcmi, where its amplifier would hold them,
+* and in our phase 1 its caps are driven through its own switches to the preset from the sources below.
+xload vdd 0 voutp voutn lrefp lrefn vcm vcmi vcmi vcmi loutp loutn p2 p2b p2e p2eb p1 p1b
++ p1 p1b 0 vdd 0 vdd mdac
+vlrefp lrefp 0 pwl(0 {level_cm-preset} 100n {level_cm-preset} 101n {level_cm-preset} 240n {level_cm-preset} 241n {level_cm+preset}
++ 380n {level_cm+preset} 381n {level_cm-preset} 520n {level_cm-preset} 521n {level_cm+preset})
+vlrefn lrefn 0 pwl(0 {level_cm+preset} 100n {level_cm+preset} 101n {level_cm+preset} 240n {level_cm+preset} 241n {level_cm-preset}
++ 380n {level_cm-preset} 381n {level_cm+preset} 520n {level_cm+preset} 521n {level_cm-preset})
+rloutp lrefp loutp 2k
+rloutn lrefn loutn 2k
+
+.tran 0.1n 705n
+.save v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+run
+wrdata stage_settle.txt v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd)
+.endc
+.end
