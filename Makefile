@@ -8,7 +8,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists stage test check signoff pending yield200 clean
+.PHONY: all netlists sizing stage test check signoff pending yield200 clean
 
 all: netlists stage
 
@@ -20,6 +20,10 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/xschem/$*.log; exit 1; }
+
+# sizing/ota_sizes.txt is generated here and committed
+sizing:
+	tclsh sizing/sizing.tcl
 
 stage: netlists
 	signoff sim $(CONFIG) stage_function --corner tt
@@ -34,7 +38,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-check: test signoff pending
+check: test pending signoff
 
 # 200 mismatch samples of the settling bench at 1.62 V; the result is kept even when it fails
 yield200: netlists

@@ -1,0 +1,422 @@
+set sizing_dir [file dirname [file normalize [info script]]]
+source [file join $sizing_dir .. benches post wave.tcl]
+
+namespace eval device {
+    variable kit_lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
+    variable sweep_width 10.0          ;# um
+    variable sweep_vds 0.6             ;# V, magnitude
+    variable source_vds 0.3            ;# V, twin sweep for the gds of current sources
+    variable lengths {nfet {0.15 0.5 1 2} pfet {0.5 1 2}}    ;# um
+    variable fit_max 20.0              ;# gm/ID window of the fit, 1/V
+    variable fit_share 0.75            ;# of the weak-inversion peak, when lower than fit_max
+    variable fit_min 4.0
+    variable columns {id gm gds cgg cjd cgdo idlow gdslow}
+}
+
+# MODEL
+
+# Normalized charge from the inversion level, i = q^2 + 2q
+proc device::charge {level} {
+    if {$level < 0} {
+        error "negative inversion level $level"
+    }
+    return [expr {$level / (sqrt(1.0 + $level) + 1.0)}]
+}
+
+# gm/ID in 1/V at current density J (A per um of W)
+proc device::gm_over_id {params density} {
+    set i0 [dict get $params i0]
+    set ratio [expr {[dict get $params gm0] / $i0}]
+    set qsat [dict get $params qsat]
+    set q [charge [expr {$density / $i0}]]
+    return [expr {$ratio / (($q + 2.0) * (1.0 + $q / $qsat))}]
+}
+
+# gm in S per um of W at current density J
+proc device::gm {params density} {
+    set q [charge [expr {$density / [dict get $params i0]}]]
+    return [expr {[dict get $params gm0] * $q / (1.0 + $q / [dict get $params qsat])}]
+}
+
+# Channel thermal noise factor of the charge-sheet model
+proc device::gamma {params density} {
+    set q [charge [expr {$density / [dict get $params i0]}]]
+    return [expr {0.5 + $q / (6.0 * ($q + 2.0))}]
+}
+
+# Current density that gives a wanted gm/ID; gm/ID falls monotonically with density
+proc device::density_for {params target} {
+    set top [gm_over_id $params 1e-15]
+    if {$target >= $top} {
+        error "gm/ID of $target 1/V is above the weak-inversion limit [format %.1f $top] 1/V"
+    }
+    set low 1e-15
+    set high 1e-2
+    if {[gm_over_id $params $high] > $target} {
+        error "gm/ID of $target 1/V needs more than 10 mA/um"
+    }
+    for {set step 0} {$step < 200} {incr step} {
+        set middle [expr {sqrt($low * $high)}]
+        if {[gm_over_id $params $middle] > $target} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+        if {$high / $low < 1.000001} break
+    }
+    return [expr {sqrt($low * $high)}]
+}
+
+# SWEEP FILES
+
+# Reads one device sweep (wrdata with names) into a dict of per-um magnitudes
+proc device::read_sweep {path} {
+    variable columns
+    if {![file exists $path]} {
+        error "sweep file $path is missing"
+    }
+    if {[catch {wave::read $path} data]} {
+        error "sweep file $path is garbled: $data"
+    }
+    set names [dict keys $data]
+    foreach name [linsert $columns 0 v-sweep] {
+        if {$name ni $names} {
+            error "sweep file $path is garbled: no column $name (found: $names)"
+        }
+    }
+    set count [llength [dict get $data v-sweep]]
+    if {$count < 20} {
+        error "sweep file $path is garbled: $count points, at least 20 wanted"
+    }
+    set sweep [dict create vgs [dict get $data v-sweep]]
+    foreach name $columns {
+        set values {}
+        foreach value [dict get $data $name] {
+            lappend values [expr {abs($value)}]
+        }
+        dict set sweep $name $values
+    }
+    return $sweep
+}
+
+# Indices from the gm/ID peak down to the strong-inversion end of the window
+proc device::fit_points {sweep} {
+    variable fit_max
+    variable fit_share
+    variable fit_min
+    set ratios {}
+    foreach current [dict get $sweep id] conductance [dict get $sweep gm] {
+        lappend ratios [expr {$current > 0 ? $conductance / $current : 0.0}]
+    }
+    set peak 0
+    set index 0
+    foreach ratio $ratios {
+        if {$ratio > [lindex $ratios $peak]} {
+            set peak $index
+        }
+        incr index
+    }
+    set top [expr {min($fit_max, $fit_share * [lindex $ratios $peak])}]
+    set points {}
+    for {set index $peak} {$index < [llength $ratios]} {incr index} {
+        set ratio [lindex $ratios $index]
+        if {$ratio <= $top && $ratio >= $fit_min} {
+            lappend points $index
+        }
+    }
+    return $points
+}
+
+# FIT
+
+proc device::simplex {cost start scale {iterations 400}} {
+    set size [llength $start]
+    set vertices [list $start]
+    for {set k 0} {$k < $size} {incr k} {
+        set vertex $start
+        lset vertex $k [expr {[lindex $start $k] + [lindex $scale $k]}]
+        lappend vertices $vertex
+    }
+    set costs {}
+    foreach vertex $vertices {
+        lappend costs [{*}$cost $vertex]
+    }
+    for {set round 0} {$round < $iterations} {incr round} {
+        set order [lsort -real -indices $costs]
+        set best [lindex $order 0]
+        set worst [lindex $order end]
+        set second [lindex $order end-1]
+        if {abs([lindex $costs $worst] - [lindex $costs $best]) <= 1e-12 * (abs([lindex $costs $best]) + 1e-30)} break
+
+        set centre [lrepeat $size 0.0]
+        foreach index [lrange $order 0 end-1] {
+            for {set k 0} {$k < $size} {incr k} {
+                lset centre $k [expr {[lindex $centre $k] + [lindex $vertices $index $k] / $size}]
+            }
+        }
+        set far [lindex $vertices $worst]
+        set reflected {}
+        set expanded {}
+        set contracted {}
+        for {set k 0} {$k < $size} {incr k} {
+            set c [lindex $centre $k]
+            set x [lindex $far $k]
+            lappend reflected [expr {2.0 * $c - $x}]
+            lappend expanded [expr {3.0 * $c - 2.0 * $x}]
+            lappend contracted [expr {0.5 * ($c + $x)}]
+        }
+        set reflected_cost [{*}$cost $reflected]
+        if {$reflected_cost < [lindex $costs $best]} {
+            set expanded_cost [{*}$cost $expanded]
+            if {$expanded_cost < $reflected_cost} {
+                lset vertices $worst $expanded
+                lset costs $worst $expanded_cost
+            } else {
+                lset vertices $worst $reflected
+                lset costs $worst $reflected_cost
+            }
+        } elseif {$reflected_cost < [lindex $costs $second]} {
+            lset vertices $worst $reflected
+            lset costs $worst $reflected_cost
+        } else {
+            set contracted_cost [{*}$cost $contracted]
+            if {$contracted_cost < [lindex $costs $worst]} {
+                lset vertices $worst $contracted
+                lset costs $worst $contracted_cost
+            } else {
+                set anchor [lindex $vertices $best]
+                foreach index [lrange $order 1 end] {
+                    set vertex {}
+                    for {set k 0} {$k < $size} {incr k} {
+                        lappend vertex [expr {0.5 * ([lindex $anchor $k] + [lindex $vertices $index $k])}]
+                    }
+                    lset vertices $index $vertex
+                    lset costs $index [{*}$cost $vertex]
+                }
+            }
+        }
+    }
+    set best [lindex [lsort -real -indices $costs] 0]
+    return [lindex $vertices $best]
+}
+
+# Worst relative gm/ID error over the given points
+proc device::fit_error {params sweep points} {
+    set worst 0.0
+    foreach index $points {
+        set current [lindex [dict get $sweep id] $index]
+        set measured [expr {[lindex [dict get $sweep gm] $index] / $current}]
+        set model [gm_over_id $params [expr {$current / $::device::sweep_width}]]
+        set error [expr {abs($model - $measured) / $measured}]
+        if {$error > $worst} {
+            set worst $error
+        }
+    }
+    return $worst
+}
+
+proc device::params_from {vector} {
+    lassign $vector log_i0 log_ratio log_qsat
+    set i0 [expr {exp($log_i0)}]
+    return [dict create i0 $i0 gm0 [expr {$i0 * exp($log_ratio)}] qsat [expr {0.5 + exp(min($log_qsat, 20.0))}]]
+}
+
+proc device::squared_cost {sweep points vector} {
+    set params [params_from $vector]
+    set sum 0.0
+    foreach index $points {
+        set current [lindex [dict get $sweep id] $index]
+        set measured [expr {[lindex [dict get $sweep gm] $index] / $current}]
+        set model [gm_over_id $params [expr {$current / $::device::sweep_width}]]
+        set sum [expr {$sum + (($model - $measured) / $measured) ** 2}]
+    }
+    return $sum
+}
+
+proc device::worst_cost {sweep points vector} {
+    return [fit_error [params_from $vector] $sweep $points]
+}
+
+# Fits I0 and gm0 (per um of W) and q_sat to one sweep, least squares first and then minimax
+proc device::fit {sweep} {
+    variable sweep_width
+    set points [fit_points $sweep]
+    if {[llength $points] < 8} {
+        error "sweep has [llength $points] points inside the gm/ID window, at least 8 wanted"
+    }
+
+    # Start from the weak-inversion plateau and a mid-window current
+    set peak [lindex $points 0]
+    set plateau [expr {[lindex [dict get $sweep gm] $peak] / [lindex [dict get $sweep id] $peak]}]
+    set middle [lindex $points [expr {[llength $points] / 2}]]
+    set start [list [expr {log([lindex [dict get $sweep id] $middle] / $sweep_width / 10.0)}] \
+        [expr {log(2.0 * $plateau)}] [expr {log(10.0)}]]
+
+    set vector [simplex [list device::squared_cost $sweep $points] $start {1.0 0.2 1.0}]
+    set vector [simplex [list device::worst_cost $sweep $points] $vector {0.2 0.05 0.3}]
+    set params [params_from $vector]
+    dict set params error [fit_error $params $sweep $points]
+    dict set params points [llength $points]
+    set first [lindex $points 0]
+    set last [lindex $points end]
+    dict set params span [list \
+        [expr {[lindex [dict get $sweep gm] $first] / [lindex [dict get $sweep id] $first]}] \
+        [expr {[lindex [dict get $sweep gm] $last] / [lindex [dict get $sweep id] $last]}]]
+    return $params
+}
+
+# Per-um quantity of a sweep at current density J, interpolated in log J
+proc device::lookup {sweep name density {scale id}} {
+    variable sweep_width
+    set currents [dict get $sweep $scale]
+    set values [dict get $sweep $name]
+    set target [expr {$density * $sweep_width}]
+    set previous -1
+    set index 0
+    foreach current $currents {
+        if {$current >= $target && $previous >= 0 && [lindex $currents $previous] > 0} {
+            set low [lindex $currents $previous]
+            set weight [expr {log($target / $low) / log($current / $low)}]
+            set value [expr {[lindex $values $previous] + $weight * ([lindex $values $index] - [lindex $values $previous])}]
+            return [expr {$value / $sweep_width}]
+        }
+        set previous $index
+        incr index
+    }
+    error "current density $density A/um is outside the sweep"
+}
+
+# DECKS
+
+proc device::instance_name {type} {
+    return "sky130_fd_pr__${type}_01v8"
+}
+
+# One deck sweeps every length of both types; pfets are biased with negative voltages
+proc device::write_deck {path models temp {netlist {}}} {
+    variable sweep_width
+    variable sweep_vds
+    variable source_vds
+    variable lengths
+    set width $sweep_width
+    set junction [format %.4g [expr {$width * 0.29}]]
+    set perimeter [format %.4g [expr {2.0 * ($width + 0.29)}]]
+    set lines [list "* gm/ID sweep of nfet_01v8 and pfet_01v8" $models]
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    if {$netlist ne ""} {
+        lappend lines ".include $netlist"
+    }
+    lappend lines "vgate gn 0 0" "egate gp 0 gn 0 -1" \
+        "vdn dn 0 $sweep_vds" "vdp dp 0 -$sweep_vds" "vdnlow dnlow 0 $source_vds" "vdplow dplow 0 -$source_vds"
+    set geometry "W=$width nf=1 ad=$junction as=$junction pd=$perimeter ps=$perimeter\
+        nrd=[format %.4g [expr {0.29 / $width}]] nrs=[format %.4g [expr {0.29 / $width}]] sa=0 sb=0 sd=0"
+    set saves {}
+    set writes {}
+    foreach type {nfet pfet} gate {gn gp} drain {dn dp} {
+        set index 0
+        foreach length [dict get $lengths $type] {
+            incr index
+            set name x${type}$index
+            lappend lines "vs${type}$index $drain d${type}$index 0" \
+                "$name d${type}$index $gate 0 0 [instance_name $type] L=$length $geometry" \
+                "vs${type}${index}low ${drain}low d${type}${index}low 0" \
+                "${name}low d${type}${index}low $gate 0 0 [instance_name $type] L=$length $geometry"
+            set device "@m.$name.m[instance_name $type]"
+            foreach parameter {gm gds cgg capbd cgdo} {
+                lappend saves "$device\[$parameter\]"
+            }
+            lappend saves "@m.${name}low.m[instance_name $type]\[gds\]" "i(vs${type}$index)" "i(vs${type}${index}low)"
+            lappend writes [list $type $length $index $device]
+        }
+    }
+    lappend lines ".save [join $saves]" ".control" "set num_threads=1" \
+        "dc vgate 0 1.8 0.01" "set wr_singlescale" "set wr_vecnames"
+    foreach item $writes {
+        lassign $item type length index device
+        set twin "@m.x${type}${index}low.m[instance_name $type]"
+        lappend lines "let id = abs(i(vs${type}$index))" "let gm = $device\[gm\]" \
+            "let gds = $device\[gds\]" "let cgg = $device\[cgg\]" "let cjd = $device\[capbd\]" \
+            "let cgdo = $device\[cgdo\]" "let idlow = abs(i(vs${type}${index}low))" "let gdslow = $twin\[gds\]" \
+            "wrdata [sweep_name $type $length] id gm gds cgg cjd cgdo idlow gdslow"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc device::sweep_name {type length} {
+    return "${type}_L$length.txt"
+}
+
+# Runs decks with ngspice -b in their own folders, at most two at once
+proc device::run_decks {decks} {
+    variable running 0
+    variable failures {}
+    variable queue $decks
+    while {[llength $queue] || $running} {
+        while {$running < 2 && [llength $queue]} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set folder [file dirname $deck]
+            set log [file rootname $deck].log
+            set channel [open "|sh -c [list "cd '$folder' && exec ngspice -b '[file tail $deck]' > '$log' 2>&1"]" r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list device::finish $channel $deck $log]
+            incr running
+        }
+        vwait device::running
+    }
+    if {[llength $failures]} {
+        error "ngspice failed: [join $failures {; }]"
+    }
+}
+
+proc device::finish {channel deck log} {
+    variable running
+    variable failures
+    read $channel
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set crashed [catch {close $channel}]
+    set text ""
+    if {![catch {open $log} handle]} {
+        set text [read $handle]
+        close $handle
+    }
+    if {[regexp -line {^.*(Error|error:|Fatal|singular matrix|Timestep too small).*$} $text line]} {
+        lappend failures "$deck: [string trim $line] (see $log)"
+    } elseif {$crashed} {
+        lappend failures "$deck (see $log)"
+    }
+    incr running -1
+}
+
+# Writes the sweep deck of one corner and returns it for run_decks
+proc device::sweep_corner {folder models temp {netlist {}}} {
+    variable lengths
+    file mkdir $folder
+
+    # A sweep left from an earlier run must never stand in for one that failed
+    foreach type {nfet pfet} {
+        foreach length [dict get $lengths $type] {
+            file delete [file join $folder [sweep_name $type $length]]
+        }
+    }
+    set deck [file join $folder sweep.sp]
+    write_deck $deck $models $temp $netlist
+    return [list $deck]
+}
+
+proc device::load_corner {folder} {
+    variable lengths
+    set result {}
+    foreach type {nfet pfet} {
+        foreach length [dict get $lengths $type] {
+            dict set result $type $length [read_sweep [file join $folder [sweep_name $type $length]]]
+        }
+    }
+    return $result
+}

@@ -1,0 +1,183 @@
+namespace eval ota {
+    variable boltzmann 1.380649e-23
+    variable step 1.0                  ;# V, differential output step
+    variable band [expr {1.0 / 5120}]  ;# V, settling band
+    variable dac_delay 1.5e-9          ;# s, phase 2 edge to reference switches closed
+    variable switch_resistance 500.0   ;# ohm, in-loop switch at ss, 1.62 V, -40 C
+    variable switch_load 0.31e-12      ;# F, driven by that switch
+    variable cap_unit 0.7e-12          ;# F, Cs and Cf each
+    variable misc_load 0.15e-12        ;# F, CMFB and junctions on each output
+    variable cap_factor {nom 1.0 high 1.114 low 0.886}
+    variable parasitic {nom 0.15e-12 high 0.16e-12 low 0.14e-12}
+}
+
+# SETTLING
+
+# Linear settling time of the two-pole loop from an error of start down to band
+proc ota::linear_time {omega_u omega_nd start band} {
+    set ratio [expr {$band / $start}]
+    if {$ratio >= 1.0} {
+        return 0.0
+    }
+    set zeta [expr {0.5 * sqrt($omega_nd / $omega_u)}]
+    set natural [expr {sqrt($omega_u * $omega_nd)}]
+    if {$zeta < 1.0} {
+        set sigma [expr {$zeta * $natural}]
+        set peak [expr {1.0 / sqrt(1.0 - $zeta * $zeta)}]
+        return [expr {max(0.0, log($peak / $ratio) / $sigma)}]
+    }
+
+    # Overdamped and critical error falls monotonically; find its crossing
+    set high [expr {1.0 / $omega_u}]
+    while {[step_error $omega_u $omega_nd $high] > $ratio} {
+        set high [expr {2.0 * $high}]
+    }
+    set low 0.0
+    for {set k 0} {$k < 100} {incr k} {
+        set middle [expr {0.5 * ($low + $high)}]
+        if {[step_error $omega_u $omega_nd $middle] > $ratio} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    return $high
+}
+
+# Normalized step error of the closed loop s^2 + omega_nd*s + omega_u*omega_nd (zeta >= 1)
+proc ota::step_error {omega_u omega_nd time} {
+    set root [expr {sqrt(max(0.0, 0.25 * $omega_nd * $omega_nd - $omega_u * $omega_nd))}]
+    set slow [expr {0.5 * $omega_nd - $root}]
+    set fast [expr {0.5 * $omega_nd + $root}]
+    if {$fast - $slow < 1e-9 * $fast} {
+        return [expr {(1.0 + $slow * $time) * exp(-$slow * $time)}]
+    }
+    return [expr {($fast * exp(-$slow * $time) - $slow * exp(-$fast * $time)) / ($fast - $slow)}]
+}
+
+# Phase margin in degrees of omega_u/s times the listed real poles
+proc ota::phase_margin {omega_u poles} {
+    set low [expr {$omega_u * 1e-3}]
+    set high [expr {$omega_u * 10.0}]
+    for {set k 0} {$k < 200} {incr k} {
+        set middle [expr {sqrt($low * $high)}]
+        set magnitude [expr {$omega_u / $middle}]
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / sqrt(1.0 + ($middle / $pole) ** 2)}]
+        }
+        if {$magnitude > 1.0} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set phase 90.0
+    foreach pole $poles {
+        set phase [expr {$phase + atan($high / $pole) * 180.0 / acos(-1)}]
+    }
+    return [expr {180.0 - $phase}]
+}
+
+# DEVICES
+
+# gm, capacitances and gds of one device at its current (A) and width (um), in SI units
+proc ota::device_point {fit sweep width current} {
+    set density [expr {$current / $width}]
+    return [dict create \
+        gm [expr {[device::gm $fit $density] * $width}] \
+        gamma [device::gamma $fit $density] \
+        vdsat [expr {2.0 * $current / ([device::gm $fit $density] * $width)}] \
+        cgg [expr {[device::lookup $sweep cgg $density] * $width}] \
+        cj [expr {[device::lookup $sweep cjd $density] * $width}] \
+        cgdo [expr {[device::lookup $sweep cgdo $density] * $width}] \
+        gds [expr {[device::lookup $sweep gds $density] * $width}] \
+        gds_source [expr {[device::lookup $sweep gdslow $density idlow] * $width}]]
+}
+
+# CORNER FIGURES
+
+# sizes: name -> {type W L nf}; corner: dict of fits, sweeps, scale, cap, temp
+proc ota::evaluate {sizes corner currents} {
+    variable step
+    variable band
+    variable dac_delay
+    variable switch_resistance
+    variable switch_load
+    variable cap_unit
+    variable misc_load
+    variable cap_factor
+    variable parasitic
+    variable boltzmann
+
+    set scale [dict get $corner scale]
+    set points {}
+    foreach name {M1 M3 M4 M6 M8 M10} {
+        lassign [dict get $sizes $name] type width length
+        set current [expr {[dict get $currents $name] * $scale}]
+        dict set points $name [device_point [dict get $corner fits $type $length] \
+            [dict get $corner sweeps $type $length] $width $current]
+    }
+    set input [dict get $points M1]
+
+    # Feedback network
+    set cap [dict get $corner cap]
+    set unit [expr {$cap_unit * [dict get $cap_factor $cap]}]
+    set beta [expr {$unit / (2.0 * $unit + [dict get $parasitic $cap] + [dict get $input cgg])}]
+    set load [expr {2.0 * $unit + $unit * (1.0 - $beta) + $misc_load}]
+    set gm [dict get $input gm]
+    set omega_u [expr {$beta * $gm / $load}]
+    set tau [expr {1.0 / $omega_u}]
+
+    # Non-dominant poles
+    set folding [expr {[dict get $points M6 gm] / ([dict get $points M6 cgg] + [dict get $points M6 cj] \
+        + [dict get $points M4 cj] + [dict get $points M4 cgdo] + [dict get $input cj] + [dict get $input cgdo])}]
+    set cascode [expr {[dict get $points M8 gm] / ([dict get $points M8 cgg] + [dict get $points M8 cj] \
+        + [dict get $points M10 cj] + [dict get $points M10 cgdo])}]
+    set switch [expr {1.0 / ($switch_resistance * $switch_load)}]
+    set poles [list $folding $cascode $switch]
+    set omega_nd [expr {1.0 / (1.0 / $folding + 1.0 / $cascode + 1.0 / $switch)}]
+
+    # Slewing, then the second-order envelope
+    set tail [expr {[dict get $currents M3] * $scale}]
+    set linear_step [expr {min($step, $tail / ($beta * $gm))}]
+    set slewing [expr {$tau * ($step / $linear_step - 1.0)}]
+    set linear [linear_time $omega_u $omega_nd $linear_step $band]
+    set tau_env [expr {$linear / log($linear_step / $band)}]
+
+    # Noise, differential at the output
+    set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
+    set sampled [expr {2.0 * $kt * (2.0 * $unit + [dict get $parasitic $cap]) / ($unit * $unit)}]
+    set factor [expr {1.0 + ([dict get $points M4 gamma] * [dict get $points M4 gm] \
+        + [dict get $points M10 gamma] * [dict get $points M10 gm]) / ([dict get $input gamma] * $gm)}]
+    set amplify [expr {2.0 * $kt * [dict get $input gamma] * $factor / ($beta * $load)}]
+
+    # Gain; sources and sinks take the gds of the low-drain-voltage sweep
+    set down [expr {[dict get $points M8 gm] / [dict get $points M8 gds] / [dict get $points M10 gds_source]}]
+    set up [expr {[dict get $points M6 gm] / [dict get $points M6 gds] \
+        / ([dict get $points M4 gds_source] + [dict get $input gds])}]
+    set gain [expr {20.0 * log10($gm * $up * $down / ($up + $down))}]
+
+    return [dict create \
+        gm_ms [expr {$gm * 1e3}] \
+        tail_ua [expr {$tail * 1e6}] \
+        beta $beta \
+        load_pf [expr {$load * 1e12}] \
+        tau_ns [expr {$tau * 1e9}] \
+        linear_step_v $linear_step \
+        slewing_ns [expr {$slewing * 1e9}] \
+        linear_ns [expr {$linear * 1e9}] \
+        tau_env_ns [expr {$tau_env * 1e9}] \
+        settle_ns [expr {($dac_delay + $slewing + $linear) * 1e9}] \
+        unity_mhz [expr {$omega_u / (2e6 * acos(-1))}] \
+        folding_mhz [expr {$folding / (2e6 * acos(-1))}] \
+        cascode_mhz [expr {$cascode / (2e6 * acos(-1))}] \
+        switch_mhz [expr {$switch / (2e6 * acos(-1))}] \
+        r [expr {$omega_nd / $omega_u}] \
+        pm_deg [phase_margin $omega_u $poles] \
+        noise_v2 [expr {$sampled + $amplify}] \
+        noise_factor $factor \
+        gain_db $gain \
+        vdsat_mv [dict map {name point} $points {expr {round([dict get $point vdsat] * 1e3)}}] \
+        headroom_n_v [expr {[dict get $points M8 vdsat] + [dict get $points M10 vdsat] + 0.05}] \
+        headroom_p_v [expr {[dict get $points M4 vdsat] + [dict get $points M6 vdsat] + 0.05}]]
+}

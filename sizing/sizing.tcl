@@ -1,0 +1,226 @@
+set sizing_dir [file dirname [file normalize [info script]]]
+source [file join $sizing_dir device.tcl]
+source [file join $sizing_dir ota.tcl]
+
+namespace eval sizing {
+    variable root [file dirname $::sizing_dir]
+    variable run_folder [file join $root build sizing]
+    variable output [file join $root sizing ota_sizes.txt]
+
+    # name model temp bias-current scale cap; ss currents from the constant-gm budget
+    variable corners {
+        tt       tt 27   1.0               nom
+        ss_hot   ss 125  250/280.0         high
+        ss_cold  ss -40  138/280.0         high
+        ff_cold  ff -40  1.0               low
+        ff_hot   ff 125  1.0               low
+    }
+
+    # Currents at tt, A
+    variable currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 150e-6}
+
+    variable lengths {M1 0.5 M3 1 M4 1 M6 1 M8 1 M10 2}
+    variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M10 nfet}
+
+    # 2 ID/gm targets at ss_hot, V; each stack ends about 30 mV inside its headroom line
+    variable vdsat_targets {M3 0.20 M4 0.27 M6 0.27 M8 0.21 M10 0.21}
+    variable finger_max 8.0            ;# um
+    variable margin_min 65.0           ;# deg at ff_cold
+    variable noise_max 7.9e-8          ;# V^2 at ff, cap low, 125 C
+    variable settle_max 35.0           ;# ns at ss_hot and ss_cold
+}
+
+# SWEEPS AND FITS
+
+proc sizing::fit_corners {} {
+    variable run_folder
+    variable corners
+    set decks {}
+    foreach {name model temp scale cap} $corners {
+        set folder [file join $run_folder $name]
+        lappend decks {*}[device::sweep_corner $folder ".lib $device::kit_lib $model" $temp]
+    }
+    device::run_decks $decks
+
+    set result {}
+    foreach {name model temp scale cap} $corners {
+        set sweeps [device::load_corner [file join $run_folder $name]]
+        set fits {}
+        dict for {type by_length} $sweeps {
+            dict for {length sweep} $by_length {
+                dict set fits $type $length [device::fit $sweep]
+            }
+        }
+        dict set result $name [dict create sweeps $sweeps fits $fits temp $temp \
+            scale [expr $scale] cap $cap]
+    }
+    return $result
+}
+
+# SIZES
+
+# Rounds a width up to whole 0.05 um fingers of at most finger_max
+proc sizing::fingers {width {even 0}} {
+    variable finger_max
+    set count [expr {max(1, int(ceil($width / $finger_max)))}]
+    if {$even && $count % 2} {
+        incr count
+    }
+    set finger [expr {ceil($width / $count / 0.05 - 1e-9) * 0.05}]
+    return [list [format %.2f [expr {$finger * $count}]] $count]
+}
+
+proc sizing::size_sources {corner} {
+    variable currents
+    variable lengths
+    variable types
+    variable vdsat_targets
+    set sizes {}
+    dict for {name target} $vdsat_targets {
+        set type [dict get $types $name]
+        set length [dict get $lengths $name]
+        set fit [dict get $corner fits $type $length]
+        set current [expr {[dict get $currents $name] * [dict get $corner scale]}]
+        set density [device::density_for $fit [expr {2.0 / $target}]]
+        lassign [fingers [expr {$current / $density}]] width count
+        dict set sizes $name [list $type $width $length $count]
+    }
+    return $sizes
+}
+
+# Input pair: r falls as the pair widens, so the ff_cold margin bounds it from above.
+# Take the smallest pair within 0.3 ns of the best worst-case settling among those that keep the margin.
+proc sizing::size_input {sizes fits} {
+    variable currents
+    variable lengths
+    variable margin_min
+    set results {}
+    for {set width 4.0} {$width <= 120.0} {set width [expr {$width * 1.05}]} {
+        lassign [fingers $width 1] rounded count
+        dict set sizes M1 [list nfet $rounded [dict get $lengths M1] $count]
+        set fast [ota::evaluate $sizes [dict get $fits ff_cold] $currents]
+        if {[dict get $fast pm_deg] < $margin_min} continue
+        set worst 0.0
+        foreach name {ss_hot ss_cold} {
+            set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
+            set worst [expr {max($worst, [dict get $figures settle_ns])}]
+        }
+        lappend results [list $rounded $count $worst]
+    }
+    if {![llength $results]} {
+        error "no input pair keeps $margin_min degrees at ff_cold"
+    }
+    set best [lindex [lsort -real -index 2 $results] 0 2]
+    foreach item $results {
+        if {[lindex $item 2] <= $best + 0.3} {
+            return [lrange $item 0 1]
+        }
+    }
+}
+
+proc sizing::size {fits} {
+    variable lengths
+    set sizes [size_sources [dict get $fits ss_hot]]
+    lassign [size_input $sizes $fits] width count
+    dict set sizes M1 [list nfet $width [dict get $lengths M1] $count]
+    return $sizes
+}
+
+# OUTPUT
+
+# Pairs share their half's size
+proc sizing::device_lines {sizes} {
+    set lines {}
+    foreach {name source} {M1 M1 M2 M1 M3 M3 M4 M4 M5 M4 M6 M6 M7 M6 M8 M8 M9 M8 M10 M10 M11 M10} {
+        lassign [dict get $sizes $source] type width length count
+        lappend lines [format "%-4s %7s %5s %3d" $name $width $length $count]
+    }
+    return $lines
+}
+
+proc sizing::write_sizes {path sizes fits} {
+    variable currents
+    set lines [list "# Generated by sizing/sizing.tcl; regenerate with: tclsh sizing/sizing.tcl"]
+    lappend lines "# NAME W L NF (um)"
+    lappend lines {*}[device_lines $sizes]
+    lappend lines "# Model figures per corner from the charge-sheet fit at that corner (ff_hot is ff, cap low, 125 C)"
+    lappend lines "# noise is given at 125 C only, gain_db takes sources and sinks at 0.3 V"
+    lappend lines "# corner   settle_ns slew_ns tau_ns tau_env_ns  r    pm_deg gm_ms noise_v2 gain_db"
+    foreach name [dict keys $fits] {
+        set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
+        set noise [expr {[dict get $fits $name temp] == 125 ? [format %.2e [dict get $figures noise_v2]] : "-"}]
+        lappend lines [format "# %-8s %9.1f %7.1f %6.2f %10.2f %5.2f %6.1f %5.2f %8s %7.1f" $name \
+            [dict get $figures settle_ns] [dict get $figures slewing_ns] [dict get $figures tau_ns] \
+            [dict get $figures tau_env_ns] [dict get $figures r] [dict get $figures pm_deg] \
+            [dict get $figures gm_ms] $noise [dict get $figures gain_db]]
+    }
+    set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
+    lappend lines [format "# headroom at ss_hot: NMOS stack %.3f V (max 0.5), PMOS stack %.3f V (max 0.62)" \
+        [dict get $hot headroom_n_v] [dict get $hot headroom_p_v]]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Targets the sizes must meet in the model
+proc sizing::check {sizes fits} {
+    variable currents
+    variable margin_min
+    variable noise_max
+    variable settle_max
+    set misses {}
+    set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
+    if {[dict get $hot headroom_n_v] > 0.5} {
+        lappend misses [format "NMOS stack needs %.3f V at ss_hot" [dict get $hot headroom_n_v]]
+    }
+    if {[dict get $hot headroom_p_v] > 0.62} {
+        lappend misses [format "PMOS stack needs %.3f V at ss_hot" [dict get $hot headroom_p_v]]
+    }
+    foreach name {ss_hot ss_cold} {
+        set settle [dict get [ota::evaluate $sizes [dict get $fits $name] $currents] settle_ns]
+        if {$settle > $settle_max} {
+            lappend misses [format "settling %.1f ns at %s" $settle $name]
+        }
+    }
+    set margin [dict get [ota::evaluate $sizes [dict get $fits ff_cold] $currents] pm_deg]
+    if {$margin < $margin_min} {
+        lappend misses [format "phase margin %.1f deg at ff_cold" $margin]
+    }
+    set noise [dict get [ota::evaluate $sizes [dict get $fits ff_hot] $currents] noise_v2]
+    if {$noise > $noise_max} {
+        lappend misses [format "noise %.3g V^2 at ff, cap low, 125 C" $noise]
+    }
+    if {[llength $misses]} {
+        error "sizes miss their targets: [join $misses {; }]"
+    }
+}
+
+proc sizing::report {sizes fits} {
+    variable currents
+    foreach name [dict keys $fits] {
+        puts "== $name"
+        dict for {key value} [ota::evaluate $sizes [dict get $fits $name] $currents] {
+            puts [format "  %-14s %s" $key [expr {[string is double -strict $value] ? [format %.4g $value] : $value}]]
+        }
+    }
+}
+
+if {[info script] eq $::argv0} {
+    if {[llength $argv]} {
+        set sizing::run_folder [file normalize [lindex $argv 0]]
+    }
+    set fits [sizing::fit_corners]
+    foreach name [dict keys $fits] {
+        dict for {type by_length} [dict get $fits $name fits] {
+            dict for {length fit} $by_length {
+                puts [format "fit %-8s %s L=%-4s I0=%.3e A/um gm0=%.3e S/um qsat=%.3g error=%.1f%%" $name $type \
+                    $length [dict get $fit i0] [dict get $fit gm0] [dict get $fit qsat] [expr {100 * [dict get $fit error]}]]
+            }
+        }
+    }
+    set sizes [sizing::size $fits]
+    sizing::report $sizes $fits
+    sizing::check $sizes $fits
+    sizing::write_sizes $sizing::output $sizes $fits
+    puts "wrote $sizing::output"
+}

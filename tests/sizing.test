@@ -1,0 +1,213 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. sizing device.tcl]
+source [file join $here .. sizing ota.tcl]
+set cases [file join $here cases sizing]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# Synthetic sweep of a 10 um device that follows the model exactly
+proc synthetic_sweep {params} {
+    set sweep [dict create vgs {} id {} gm {} gds {} cgg {} cjd {} cgdo {} idlow {} gdslow {}]
+    for {set k 0} {$k < 161} {incr k} {
+        set current [expr {1e-10 * 10 ** ($k / 20.0)}]
+        dict lappend sweep vgs [expr {0.01 * $k}]
+        dict lappend sweep id $current
+        dict lappend sweep gm [expr {[device::gm $params [expr {$current / 10.0}]] * 10.0}]
+        dict lappend sweep gds [expr {$current / 20.0}]
+        dict lappend sweep cgg 2e-14
+        dict lappend sweep cjd 1e-14
+        dict lappend sweep cgdo 2.5e-15
+        dict lappend sweep idlow $current
+        dict lappend sweep gdslow [expr {$current / 10.0}]
+    }
+    return $sweep
+}
+
+set known {i0 1e-6 gm0 5e-5 qsat 8.0}
+
+# MODEL
+
+test model-1 {the charge solves q^2 + 2q = i} -body {
+    list [format %.6f [device::charge 99.0]] [format %.6f [device::charge 0.21]]
+} -result {9.000000 0.100000}
+
+test model-2 {weak inversion gm/ID approaches gm0/(2 I0)} -body {
+    near [device::gm_over_id $known 1e-10] 25.0 0.001
+} -result 1
+
+test model-3 {strong inversion gm/ID at i = 99 with velocity saturation} -body {
+    # q = 9, so gm/ID = 50/(11*(1 + 9/8))
+    near [device::gm_over_id $known 99e-6] [expr {50.0 / (11.0 * 2.125)}] 0.001
+} -result 1
+
+test model-4 {strong inversion gm per um at i = 99} -body {
+    near [device::gm $known 99e-6] [expr {5e-5 * 9.0 / 2.125}] 0.001
+} -result 1
+
+test model-5 {density_for inverts gm/ID} -body {
+    set density [device::density_for $known 10.0]
+    near [device::gm_over_id $known $density] 10.0 1e-4
+} -result 1
+
+test model-6 {a gm/ID above the weak-inversion limit is refused} -body {
+    device::density_for $known 30.0
+} -returnCodes error -match glob -result {*above the weak-inversion limit*}
+
+test model-7 {thermal noise factor runs from 1/2 to 2/3} -body {
+    list [format %.3f [device::gamma $known 1e-12]] [format %.3f [device::gamma $known 1e3]]
+} -result {0.500 0.667}
+
+# FIT
+
+test fit-1 {the fit recovers I0, gm0 and qsat from a synthetic sweep} -body {
+    set fit [device::fit [synthetic_sweep $known]]
+    list [near [dict get $fit i0] 1e-6 0.02] [near [dict get $fit gm0] 5e-5 0.02] \
+        [near [dict get $fit qsat] 8.0 0.05] [expr {[dict get $fit error] < 0.002}]
+} -result {1 1 1 1}
+
+test fit-2 {the fit recovers a second, unlike device} -body {
+    set other {i0 3e-7 gm0 1.2e-5 qsat 30.0}
+    set fit [device::fit [synthetic_sweep $other]]
+    list [near [dict get $fit i0] 3e-7 0.02] [near [dict get $fit gm0] 1.2e-5 0.02] \
+        [expr {[dict get $fit error] < 0.002}]
+} -result {1 1 1}
+
+test fit-3 {the window runs from 0.75 of the peak down to 4 per volt} -body {
+    set fit [device::fit [synthetic_sweep $known]]
+    lassign [dict get $fit span] top bottom
+    list [expr {$top <= 18.75 && $top > 17.5}] [expr {$bottom >= 4.0 && $bottom < 4.5}]
+} -result {1 1}
+
+test fit-4 {the worst error is found at either end of the window} -body {
+    set sweep [synthetic_sweep $known]
+    set points [device::fit_points $sweep]
+    set results {}
+    foreach index [list [lindex $points 0] [lindex $points end]] {
+        set bent $sweep
+        dict set bent gm [lreplace [dict get $sweep gm] $index $index [expr {1.2 * [lindex [dict get $sweep gm] $index]}]]
+        lappend results [format %.4f [device::fit_error $known $bent $points]]
+    }
+    set results
+} -result {0.1667 0.1667}
+
+test fit-5 {a sweep that stays in weak inversion fails} -body {
+    set sweep [synthetic_sweep $known]
+    dict for {name values} $sweep {
+        dict set sweep $name [lrange $values 0 40]
+    }
+    device::fit $sweep
+} -returnCodes error -match glob -result {*points inside the gm/ID window, at least 8 wanted}
+
+# SWEEP FILES
+
+test sweep-1 {a valid sweep reads by column name} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    list [llength [dict get $sweep id]] [expr {[lindex [dict get $sweep id] 0] == 1e-9}] \
+        [expr {[lindex [dict get $sweep cgdo] 0] == 2.5e-15}]
+} -result {24 1 1}
+
+test sweep-2 {a missing sweep file fails} -body {
+    device::read_sweep [file join $cases no_such_sweep.txt]
+} -returnCodes error -match glob -result {sweep file * is missing}
+
+test sweep-3 {a sweep with a garbled number fails} -body {
+    device::read_sweep [file join $cases text_field.txt]
+} -returnCodes error -match glob -result {sweep file * is garbled*not a number*}
+
+test sweep-4 {a sweep with a cut row fails} -body {
+    device::read_sweep [file join $cases short_row.txt]
+} -returnCodes error -match glob -result {sweep file * is garbled*line 13*}
+
+test sweep-5 {a sweep without its gm column fails} -body {
+    device::read_sweep [file join $cases no_gm_column.txt]
+} -returnCodes error -match glob -result {sweep file * is garbled: no column gm*}
+
+test sweep-6 {a sweep too short to fit fails} -body {
+    device::read_sweep [file join $cases few_points.txt]
+} -returnCodes error -match glob -result {sweep file * is garbled: 10 points, at least 20 wanted}
+
+test sweep-7 {lookup interpolates per um of width} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    format %.4g [device::lookup $sweep gds 1e-10]
+} -result 5e-12
+
+test sweep-8 {lookup outside the sweep fails} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    device::lookup $sweep gds 1.0
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+# LOOP
+
+test loop-1 {one pole at the unity-gain frequency gives 51.8 degrees} -body {
+    format %.1f [ota::phase_margin 1e9 {1e9}]
+} -result 51.8
+
+test loop-2 {a far pole leaves 90 degrees} -body {
+    format %.1f [ota::phase_margin 1e9 {1e15}]
+} -result 90.0
+
+test loop-3 {r = 2 settles with tau plus the overshoot term} -body {
+    # zeta = 0.707: envelope exp(-t/tau) times sqrt(2)
+    set time [ota::linear_time 1e9 2e9 1.0 [expr {exp(-7.0)}]]
+    near $time [expr {(7.0 + 0.5 * log(2.0)) * 1e-9}] 1e-6
+} -result 1
+
+test loop-4 {a far non-dominant pole settles as first order} -body {
+    set time [ota::linear_time 1e9 1e13 1.0 [expr {exp(-7.0)}]]
+    near $time 7e-9 0.001
+} -result 1
+
+test loop-5 {r = 4 is critically damped and faster than first order} -body {
+    set time [ota::linear_time 1e9 4e9 1.0 [expr {exp(-7.0)}]]
+    list [expr {$time < 6e-9}] [expr {$time > 3.5e-9}] \
+        [near [ota::step_error 1e9 4e9 $time] [expr {exp(-7.0)}] 1e-6]
+} -result {1 1 1}
+
+# CORNER FIGURES
+
+proc synthetic_corner {} {
+    set sweep [synthetic_sweep $::known]
+    set corner [dict create temp 125 scale 0.5 cap high]
+    foreach type {nfet pfet} {
+        foreach length {0.5 1 2} {
+            dict set corner fits $type $length $::known
+            dict set corner sweeps $type $length $sweep
+        }
+    }
+    return $corner
+}
+
+set synthetic_sizes {
+    M1 {nfet 20 0.5 4} M3 {nfet 40 1 4} M4 {pfet 80 1 8} M6 {pfet 40 1 4} M8 {nfet 40 1 4} M10 {nfet 40 2 4}
+}
+set synthetic_currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 150e-6}
+
+test corner-1 {slewing runs on the whole tail current at the corner scale} -body {
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    set gm [expr {[dict get $figures gm_ms] * 1e-3}]
+    set beta [dict get $figures beta]
+    set linear_step [expr {140e-6 / ($beta * $gm)}]
+    list [near [dict get $figures linear_step_v] $linear_step 1e-6] \
+        [near [dict get $figures slewing_ns] [expr {[dict get $figures tau_ns] * (1.0 / $linear_step - 1.0)}] 1e-6] \
+        [near [dict get $figures settle_ns] [expr {1.5 + [dict get $figures slewing_ns] + [dict get $figures linear_ns]}] 1e-9]
+} -result {1 1 1}
+
+test corner-2 {input gm comes from the fit at the scaled current} -body {
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    near [dict get $figures gm_ms] [expr {[device::gm $known [expr {70e-6 / 20.0}]] * 20.0 * 1e3}] 1e-9
+} -result 1
+
+test corner-3 {the sampled noise term at 125 C with cap high} -body {
+    # kT(2 Cs + Cp)/Cs^2 per side, doubled for the differential output
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    set unit [expr {0.7e-12 * 1.114}]
+    set sampled [expr {2.0 * 1.380649e-23 * 398.15 * (2.0 * $unit + 0.16e-12) / ($unit * $unit)}]
+    expr {[dict get $figures noise_v2] > $sampled && [dict get $figures noise_v2] < 2.5 * $sampled}
+} -result 1
+
+cleanupTests
