@@ -8,7 +8,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists sizing stage test check signoff pending yield200 clean
+.PHONY: all netlists schematics sizing stage test check signoff pending yield200 clean
 
 all: netlists stage
 
@@ -20,6 +20,11 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o build/xschem -N $*.spice $< > build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; cat build/xschem/$*.log; exit 1; }
+
+# schematics typed out by their scripts in xschem/gen, committed beside them
+GENERATED := $(filter-out sch,$(basename $(notdir $(wildcard xschem/gen/*.tcl))))
+schematics:
+	for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch || exit 1; done
 
 # sizing/ota_sizes.txt is generated here and committed
 sizing:

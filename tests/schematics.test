@@ -1,0 +1,28 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set scratch [file join $root build tests schematics]
+file mkdir $scratch
+
+proc read_file {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# Every generated schematic equals what its script writes now
+foreach script [lsort [glob -directory [file join $root xschem gen] *.tcl]] {
+    set cell [file rootname [file tail $script]]
+    if {$cell eq "sch"} {
+        continue
+    }
+    test generated-$cell "xschem/$cell.sch is what xschem/gen/$cell.tcl writes" -body {
+        set fresh [file join $scratch $cell.sch]
+        exec tclsh $script $fresh
+        expr {[read_file $fresh] eq [read_file [file join $root xschem $cell.sch]]}
+    } -result 1
+}
+
+cleanupTests
