@@ -8,7 +8,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sizing stage test check signoff pending yield200 clean
+.PHONY: all netlists schematics sizing stage test check signoff pending block-checks yield200 clean
 
 all: netlists stage
 
@@ -44,6 +44,10 @@ pending:
 	@cat signoff/pending
 
 check: test pending signoff
+
+# block decks at the corners and the crossings, outside CI; results in build/checks
+block-checks: netlists
+	tclsh benches/checks/run.tcl
 
 # 200 mismatch samples of the settling bench at 1.62 V; the result is kept even when it fails
 yield200: netlists

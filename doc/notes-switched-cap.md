@@ -31,23 +31,41 @@ The timing checks added a further 20 to 30 fF on each main line as margin.
 
 ## Measured figures
 
-Plain ngspice runs (reltol = 1e-4) with real loads: the mdac and a next-stage mdac on the phase lines, the decoder on the comparator outputs and the mdac on the selects. The clock has 0.2 ns edges through 50 Ohm. These short decks run outside signoff and are not part of CI.
+The figures below come from short ngspice decks with real loads: the mdac and a next-stage mdac on the phase lines, the decoder on the comparator outputs and the mdac on the selects. The clock has 0.2 ns edges through 50 Ohm. They were made by `tclsh benches/checks/run.tcl` on fresh netlists (`make netlists`), which runs every deck at every column below with reltol = 1e-4. These decks run outside signoff and are not part of CI.
 
-| block | figure | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C |
-|---|---|---|---|---|---|
-| mdac | flip and reference switch Ron, worst over 0.5 to 1.0 V | 99 Ohm | 116 Ohm | 166 Ohm | 55 Ohm |
-| mdac | vrefn switch Ron at 0.5 V | 85 Ohm | 127 Ohm | 162 Ohm | 44 Ohm |
-| phasegen | p1 fall to p2 rise, 50 % | 1.45 ns | 2.20 ns | 2.05 ns | 1.01 ns |
-| phasegen | p1 below 10 % to p2 above 10 % | 1.29 ns | 1.99 ns | 1.83 ns | 0.88 ns |
-| phasegen | p1e fall ahead of p1 fall | 0.62 ns | 0.87 ns | 0.90 ns | 0.42 ns |
-| phasegen | p2 rise to p2e fall | 47.9 ns | 46.9 ns | 47.1 ns | 48.6 ns |
-| phasegen | p1 rise, 10 to 90 % | 0.22 ns | 0.31 ns | 0.27 ns | 0.17 ns |
-| decode | p2 rise to selp rise | 0.21 ns | 0.28 ns | 0.28 ns | 0.16 ns |
-| comparator | clk rise to decision at 10 mV overdrive | 0.68 ns | 1.32 ns | 0.67 ns | 0.68 ns |
-| ladder | thp - thn, reference current | 125.0 mV, 26 uA | 125.0 mV, 27 uA | 125.0 mV, 25 uA | 125.0 mV, 26 uA |
-| path | worst residue error, six conversions | 0.5 mV | 0.3 mV | 0.4 mV | 1.3 mV |
+The last two columns are the crossings that the supply and temperature ranges allow, fast and hot at low supply and slow and cold at high supply. The decks load the kit's plain ss and ff sections, so resistors and capacitors stay typical in every column.
 
-The decode truth table was checked at tt and at ss, 1.62 V, -40 C for every pair of hi and lo with p2 high and low. The early phases never overlap the opposite main phase (0.44 ns at 10 % at ff, -40 C). The path row runs phasegen, subadc, decode and the mdac with a behavioural amplifier in place of the OTA and CMFB, through 500 Ohm per input leg, and compares each residue with 2 vin - D vref. At ff, -40 C a decision reaches the selects 1.1 ns after p1 falls, which is inside the gap there.
+| block | figure | tt | ss, 1.62 V, -40 C | ss, 1.62 V, 125 C | ff, 1.98 V, -40 C | ff, 1.62 V, 125 C | ss, 1.98 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| mdac | flip and reference switch Ron, worst over 0.5 to 1.0 V | 99 Ohm | 116 Ohm | 166 Ohm | 55 Ohm | 138 Ohm | 82 Ohm |
+| mdac | vrefn switch Ron at 0.5 V | 85 Ohm | 127 Ohm | 162 Ohm | 44 Ohm | 132 Ohm | 66 Ohm |
+| phasegen | p1 fall to p2 rise, 50 % | 1.45 ns | 2.20 ns | 2.05 ns | 1.01 ns | 1.61 ns | 1.26 ns |
+| phasegen | p1 below 10 % to p2 above 10 % | 1.29 ns | 1.99 ns | 1.83 ns | 0.88 ns | 1.43 ns | 1.11 ns |
+| phasegen | p2 below 10 % to p1 above 10 % | 1.23 ns | 1.90 ns | 1.76 ns | 0.84 ns | 1.37 ns | 1.06 ns |
+| phasegen | main phase below 10 % to opposite early phase above 10 % | 0.64 ns | 1.07 ns | 0.89 ns | 0.44 ns | 0.70 ns | 0.56 ns |
+| phasegen | p1e fall ahead of p1 fall | 0.62 ns | 0.87 ns | 0.90 ns | 0.42 ns | 0.70 ns | 0.52 ns |
+| phasegen | p2 rise to p2e fall | 47.9 ns | 46.9 ns | 47.1 ns | 48.6 ns | 47.7 ns | 48.2 ns |
+| phasegen | p1 rise, 10 to 90 % | 0.22 ns | 0.31 ns | 0.27 ns | 0.17 ns | 0.23 ns | 0.21 ns |
+| decode | p2 rise to selp rise | 0.21 ns | 0.28 ns | 0.28 ns | 0.16 ns | 0.21 ns | 0.20 ns |
+| decode | truth table, 14 states | pass | pass | pass | pass | pass | pass |
+| comparator | clk rise to decision at 10 mV overdrive | 0.68 ns | 1.32 ns | 0.67 ns | 0.68 ns | 0.45 ns | 1.29 ns |
+| ladder | thp - thn, reference current | 125.0 mV, 26 uA | 125.0 mV, 27 uA | 125.0 mV, 25 uA | 125.0 mV, 26 uA | 125.0 mV, 24 uA | 125.0 mV, 27 uA |
+| path | worst residue error, six conversions | 0.5 mV | 0.3 mV | 0.4 mV | 1.3 mV | 0.8 mV | 0.2 mV |
+| path | p1 fall to both decisions, worst | 1.03 ns | 1.88 ns | 1.13 ns | 0.96 ns | 0.85 ns | 1.67 ns |
+| path | p2 rise to select rise, worst | 0.21 ns | 0.30 ns | 0.29 ns | 0.16 ns | 0.22 ns | 0.67 ns |
+
+The runner exits with an error when a deck fails to run or leaves a figure empty, and when a row misses its rule:
+
+- every flip, reference and zero switch stays at or below 500 Ohm, and so does each vrefn switch at 0.5 V
+- p1 and p2 never overlap at 10 %, and neither early phase overlaps the opposite main phase
+- p1e falls before p1, and p2e falls at least 45 ns after p2 rises
+- every decode output is within 10 % of a rail with the value its truth table gives, for every pair of hi and lo with p2 high and low
+- the comparator decides in each of its three cycles, and the losing output stays below half the supply
+- each residue of the path stays within vref, and both comparators decide before p2 rises
+
+The path row runs phasegen, subadc, decode and the mdac with a behavioural amplifier in place of the OTA and CMFB, through 500 Ohm per input leg, and compares each residue with 2 vin - D vref. Its inputs are +0.3, -0.3, +0.1, +0.14, -0.14 and +0.4 V, so the slowest decisions are the three that lie 15 to 25 mV from a threshold.
+
+Both crossings keep every block working, and the switch, phase and decode rules hold there. The decision rule is missed at the slow and cold crossing and, by a few picoseconds, at ff, 1.98 V, -40 C. At ss, 1.98 V, -40 C the high supply shortens the non-overlap gap to 1.18 ns in the path, while the comparator stays as slow as at ss, 1.62 V, -40 C. The hi decision for +0.1 V then comes 0.49 ns after p2 rises, and the select follows 0.67 ns after p2 instead of 0.2 ns. At ff, 1.98 V, -40 C the same decision is 12 ps after p2 rises, which the select timing does not show. Neither case affects the residue, only the settling time left after the select rises.
 
 The comparator offset comes from the comparator_offset bench, a 300 mV ramp over 300 decisions through 500 Ohm, with the ladder for the threshold and the decoder as load:
 
