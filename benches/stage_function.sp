@@ -16,7 +16,7 @@ vrefp vrefp 0 {level_cm+half_ref}
 vrefn vrefn 0 {level_cm-half_ref}
 
 * CLOCK
-vclk clk_source 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n {tperiod})
+vclk clk_source 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n {tperiod})
 rclk clk_source clk 100
 
 * INPUT, changed in the middle of each amplify phase
@@ -40,14 +40,23 @@ xload vdd 0 voutp voutn vrefp vrefn vcm vcmi vcmi vcmi loutp loutn p2 p2b p2e p2
 rloutp vcm loutp 2k
 rloutn vcm loutn 2k
 
-.tran 0.1n 705n
-.save v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd) i(vdd)
+* CMFB START
+* cmc has no DC path, so the sense caps start at their settled charge: cmc at vbcm with the outputs at vcm.
+* The control block reads vbcm from an operating point and restarts with it.
+.param cmc_start=0.7
+.ic v(xstage.cmc)={cmc_start}
+
+.save v(xstage.vbcm) v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd) i(vdd)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-run
+op
+let cmc_settled = v(xstage.vbcm)
+alterparam cmc_start = $&cmc_settled
+reset
+tran 0.1n 705n
 wrdata stage_function.txt v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd) i(vdd)
 .endc
 .end
