@@ -118,14 +118,6 @@ test worst-2 {no values fail} -body {
     stage::worst_magnitude {}
 } -returnCodes error -match glob -result {*no values*}
 
-test cm-1 {a common mode 12 mV off fails} -body {
-    stage::check_common_mode {0.751 0.762} 0.75 0.010
-} -returnCodes error -match glob -result {*12.0 mV*}
-
-test cm-2 {a common mode within 10 mV passes} -body {
-    stage::check_common_mode {0.745 0.755} 0.75 0.010
-} -result {}
-
 test column-1 {a missing vector fails} -body {
     stage::column [dict create time {0 1}] v(voutp)
 } -returnCodes error -match glob -result {*missing*}

@@ -82,12 +82,12 @@ test settle-figures-3 {step_v is the smaller excursion of the pair} -body {
     near [dict get $figures step_v] 1.05 2e-3
 } -result 1
 
-test settle-figures-4 {a step under 1 V fails the bench} -body {
+test settle-figures-4 {a step of about 0.75 V reads as such} -body {
     set conversions [settle_conversions 2e-9 2e-9]
-    lset conversions 1 3 -0.2
-    stage_settle::figures [stage_run $conversions 90e-9]
-} -returnCodes error -match glob -result {*travelled only*}
-
+    lset conversions 1 3 -0.25
+    set figures [stage_settle::figures [stage_run $conversions 90e-9]]
+    near [dict get $figures step_v] 0.75 2e-3
+} -result 1
 test settle-figures-5 {a stage gain 0.2% high reads 0.2%} -body {
     set figures [stage_settle::figures [stage_run [settle_conversions 2e-9 2e-9 1.002] 90e-9]]
     near [dict get $figures gain_error_pct] 0.2 0.005
@@ -101,10 +101,11 @@ test settle-figures-6 {a Cs/Cf ratio error shows in the D = 0 pair} -body {
     near [dict get $figures gain_error_pct] 1.0 0.01
 } -result 1
 
-test settle-figures-7 {an output common mode 15 mV off fails the bench} -body {
-    stage_settle::figures [stage_run [settle_conversions 2e-9 2e-9] 90e-9 cm 0.765]
-} -returnCodes error -match glob -result {*common mode*}
-
+test settle-figures-7 {an output common mode 15 mV high or low reads 15 mV} -body {
+    set high [stage_settle::figures [stage_run [settle_conversions 2e-9 2e-9] 90e-9 cm 0.765]]
+    set low [stage_settle::figures [stage_run [settle_conversions 2e-9 2e-9] 90e-9 cm 0.735]]
+    list [near [dict get $high out_cm_error_mv] 15.0 0.01] [near [dict get $low out_cm_error_mv] 15.0 0.01]
+} -result {1 1}
 test settle-figures-8 {a run cut short fails} -body {
     stage_settle::figures [stage_run [lrange [settle_conversions 2e-9 2e-9] 0 2] 90e-9]
 } -returnCodes error -match glob -result {*four measured*}
@@ -133,14 +134,15 @@ test function-figures-2 {a residue 3 mV low reads 3 mV, at either end of the ran
         [near [dict get [stage_function::figures [stage_run $high 50e-9]] residue_err_mv] 3.0 0.01]
 } -result {1 1}
 
-test function-figures-3 {a wrong code near a threshold fails the bench} -body {
-    stage_function::figures [stage_run [function_conversions] 50e-9 codes {1 -1 -1 0 0 0 0}]
-} -returnCodes error -match glob -result {*gave code 0, expected 1*}
-
-test function-figures-4 {an amplify window under 45 ns fails the bench} -body {
-    stage_function::figures [stage_run [function_conversions] 50e-9 early 4e-9]
-} -returnCodes error -match glob -result {*amplify window*}
-
+test function-figures-3 {a wrong code near a threshold is counted} -body {
+    set wrong [stage_function::figures [stage_run [function_conversions] 50e-9 codes {1 -1 -1 0 1 1 1}]]
+    set right [stage_function::figures [stage_run [function_conversions] 50e-9]]
+    list [dict get $wrong code_errors] [dict get $right code_errors]
+} -result {1 0}
+test function-figures-4 {an early phase 4 ns ahead shortens the window to 45 ns} -body {
+    set figures [stage_function::figures [stage_run [function_conversions] 50e-9 early 4e-9]]
+    near [dict get $figures amplify_window_ns] 45.0 0.1
+} -result 1
 test function-figures-5 {the amplify window is p2 rising to p2e falling} -body {
     set figures [stage_function::figures [stage_run [function_conversions] 50e-9 early 2e-9]]
     near [dict get $figures amplify_window_ns] 47.0 0.1

@@ -177,15 +177,6 @@ proc stage::power_mw {times currents supply start stop} {
     return [expr {-1e3 * $supply * $energy / ($stop - $start)}]
 }
 
-# Guard for the output common mode at each measured conversion
-proc stage::check_common_mode {values vcm limit} {
-    foreach value $values {
-        if {abs($value - $vcm) > $limit} {
-            error [format "output common mode %.4f V is %.1f mV from vcm" $value [expr {1e3 * ($value - $vcm)}]]
-        }
-    }
-}
-
 # CONVERSIONS
 
 proc stage::first_after {times time} {

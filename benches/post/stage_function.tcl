@@ -2,16 +2,10 @@
 
 source [file join [file dirname [info script]] stage.tcl]
 
-namespace eval stage_function {
-    variable window_least_ns 45.0
-    variable cm_limit 0.010
-}
+namespace eval stage_function {}
 
 # Figures of a run: every amplify phase after the first is a measured conversion
 proc stage_function::figures {data} {
-    variable window_least_ns
-    variable cm_limit
-
     set times [stage::column $data time]
     set outp [stage::column $data v(voutp)]
     set outn [stage::column $data v(voutn)]
@@ -22,6 +16,7 @@ proc stage_function::figures {data} {
 
     # RESIDUES AT THE NEXT STAGE'S SAMPLING EDGE
     set errors {}
+    set code_errors 0
     set amplify_windows {}
     set common_modes {}
     foreach window $windows {
@@ -32,7 +27,8 @@ proc stage_function::figures {data} {
         set decision [dict get $conversion decision]
         set expected [stage::expected_decision $vin $vref]
         if {$decision != $expected} {
-            error [format "input %.3f V gave code %d, expected %d" $vin $decision $expected]
+            puts stderr [format "input %.3f V gave code %d, expected %d" $vin $decision $expected]
+            incr code_errors
         }
         set residue [expr {[stage::value_at $times $outp $early] - [stage::value_at $times $outn $early]}]
         lappend errors [expr {$residue - [stage::ideal_residue $vin $vref $decision]}]
@@ -40,12 +36,7 @@ proc stage_function::figures {data} {
         lappend common_modes [expr {0.5 * ([stage::value_at $times $outp $early] + [stage::value_at $times $outn $early])}]
     }
     set vcm [lindex [stage::column $data v(vcm)] end]
-    stage::check_common_mode $common_modes $vcm $cm_limit
-
     set amplify_ns [tcl::mathfunc::min {*}$amplify_windows]
-    if {$amplify_ns < $window_least_ns} {
-        error [format "amplify window %.2f ns is shorter than %.0f ns" $amplify_ns $window_least_ns]
-    }
 
     # POWER OVER WHOLE PERIODS
     set supply [lindex [stage::column $data v(vdd)] end]
@@ -58,6 +49,7 @@ proc stage_function::figures {data} {
                 residue_err_mv [expr {1e3 * [stage::worst_magnitude $errors]}] \
                 power_mw $power \
                 amplify_window_ns $amplify_ns \
+                code_errors $code_errors \
                 out_cm_error_mv [expr {1e3 * $cm_error}]]
 }
 

@@ -1,0 +1,140 @@
+source [file join [file dirname [info script]] wave.tcl]
+
+namespace eval bias_startup {
+    variable tolerance 0.05    ;# of the final value
+    variable window 1e-6       ;# s, end of the run that defines the final value
+    variable floor 1e-6        ;# A, a final current below this never started
+    variable vcm 0.75
+    variable cm_limit 0.010    ;# V
+    variable period 100e-9     ;# s, clock period
+    variable currents {core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink}
+}
+
+# Mean over each whole period, trapezoidal on the simulator's own time points; returns {ends means}
+proc bias_startup::period_average {time values period} {
+    if {[llength $time] < 2 || [llength $time] != [llength $values]} {
+        error "time and values are empty or of unequal length"
+    }
+    set ends {}
+    set means {}
+    set boundary [expr {[lindex $time 0] + $period}]
+    set area 0.0
+    set t0 [lindex $time 0]
+    set v0 [lindex $values 0]
+    foreach t [lrange $time 1 end] v [lrange $values 1 end] {
+        while {$t >= $boundary} {
+            set vb [expr {$v0 + ($v - $v0) * ($boundary - $t0) / ($t - $t0)}]
+            set area [expr {$area + 0.5 * ($v0 + $vb) * ($boundary - $t0)}]
+            lappend ends $boundary
+            lappend means [expr {$area / $period}]
+            set area 0.0
+            set t0 $boundary
+            set v0 $vb
+            set boundary [expr {$boundary + $period}]
+        }
+        set area [expr {$area + 0.5 * ($v0 + $v) * ($t - $t0)}]
+        set t0 $t
+        set v0 $v
+    }
+    if {[llength $ends] < 2} {
+        error "run is shorter than two periods"
+    }
+    return [list $ends $means]
+}
+
+# Time after start until the value stays within tolerance of its final value
+proc bias_startup::settle_time {time values start tolerance window floor} {
+    if {[llength $time] < 2 || [llength $time] != [llength $values]} {
+        error "time and values are empty or of unequal length"
+    }
+    set end [lindex $time end]
+    set sum 0.0
+    set count 0
+    foreach t $time v $values {
+        if {$t >= $end - $window} {
+            set sum [expr {$sum + $v}]
+            incr count
+        }
+    }
+    set final [expr {$sum / $count}]
+    if {abs($final) < $floor} {
+        error [format "final value %.3g is below %.3g, never started" $final $floor]
+    }
+    set band [expr {$tolerance * abs($final)}]
+
+    # Last sample outside the band; the value settles at the sample after it
+    set settled [lindex $time 0]
+    set outside 0
+    foreach t $time v $values {
+        if {abs($v - $final) > $band} {
+            set outside 1
+            set last $t
+        } elseif {$outside} {
+            set settled $t
+            set outside 0
+        }
+    }
+    if {$outside} {
+        error [format "still outside the band at %.3g s" $last]
+    }
+    return [expr {max(0.0, $settled - $start)}]
+}
+
+# Value at the last sample where the gate is high
+proc bias_startup::last_gated {values gate} {
+    set found {}
+    foreach v $values g $gate {
+        if {$g > 0.5} {
+            set found $v
+        }
+    }
+    if {$found eq {}} {
+        error "gate is never high"
+    }
+    return $found
+}
+
+proc bias_startup::read_ramp_end {path} {
+    if {![file exists $path]} {
+        error "ramp file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp {ramp_end\s*=\s*(\S+)} $text -> value] || ![string is double -strict $value]} {
+        error "ramp file $path has no ramp_end"
+    }
+    return $value
+}
+
+proc bias_startup::main {folder} {
+    variable currents
+    variable tolerance
+    variable window
+    variable floor
+    variable vcm
+    variable cm_limit
+    variable period
+    set start [read_ramp_end [file join $folder ramp.txt]]
+    set data [wave::read [file join $folder currents.txt]]
+    set time [dict get $data time]
+    set worst 0.0
+    foreach name $currents {
+        lassign [period_average $time [dict get $data $name] $period] ends means
+        set settle [settle_time $ends $means $start $tolerance $window $floor]
+        set worst [expr {max($worst, $settle)}]
+    }
+    set cm [last_gated [dict get $data out_cm] [dict get $data phase2]]
+    wave::figure out_cm_v $cm
+    if {abs($cm - $vcm) > $cm_limit} {
+        error [format "output CM %.4f V is %.1f mV from vcm" $cm [expr {1e3 * ($cm - $vcm)}]]
+    }
+    wave::figure startup_us [expr {1e6 * $worst}]
+}
+
+if {[info exists ::env(SIGNOFF_DIR)] && [info script] eq $::argv0} {
+    if {[catch {bias_startup::main $::env(SIGNOFF_DIR)} message]} {
+        puts stderr "bias_startup: $message"
+        exit 1
+    }
+}
