@@ -96,9 +96,7 @@ proc loop::phase_margin {frequency gains} {
 }
 
 # BOOTSTRAPPED SWITCHES
-# Checks the boost voltages held in the bench and compares each switch's on-resistance in the bench
-# with its value in the clocked copy. Returns a list of {name bench_ohm stage_ohm} and the worst
-# difference in percent.
+# Returns {name bench_ohm stage_ohm} per switch and the worst difference in percent
 proc loop::switches {data} {
     variable ron_limit
     if {![dict exists $data supply]} {

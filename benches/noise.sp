@@ -1,0 +1,275 @@
+Jasra output noise estimate from .noise in phase 2 and phase 1
+
+* This is an estimate, because ngspice has no periodic noise analysis. The sampled term is the charge
+* left on each isolated top plate when the top-plate switch opens, referred to the output through Cf.
+
+.param vcm=0.75 vcmi=0.95 vref=0.25
+
+* SUPPLY AND REFERENCES
+vsupply vdd 0 {vdd}
+vvcm vcm 0 {vcm}
+vvcmi vcmi 0 {vcmi}
+vvrefp vrefp 0 {vcm + vref}
+vvrefn vrefn 0 {vcm - vref}
+
+* PHASE LEVELS, SET PER RUN BELOW
+vp1 p1 0 0
+vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
+vp2 p2 0 {vdd}
+vp2b p2b 0 0
+vp2e p2e 0 {vdd}
+vp2eb p2eb 0 0
+vselp selp 0 0
+vselpb selpb 0 {vdd}
+vseln seln 0 0
+vselnb selnb 0 {vdd}
+vselz selz 0 {vdd}
+vselzb selzb 0 0
+
+* STAGE
+vinput vinput vcm dc 0 ac 1
+rsourcep vinput vinp 500
+rsourcen vcm vinn 500
+xbias vdd 0 vbn vbp vcn vcp vbcm bias
+xota vdd 0 xn xp outp outn cmc vbn vbp vcn vcp ota
+xcmfb vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
+xmdac vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p1eb p2 p2b
++ selp selpb seln selnb selz selzb mdac
+
+* NEXT STAGE SAMPLING OUR OUTPUTS, PHASES SWAPPED
+xload vdd 0 outp outn vrefp vrefn vcm vcmi loadxp loadxn loadoutp loadoutn p2 p2b p2e p2eb p1 p1b
++ 0 vdd 0 vdd 0 vdd mdac
+
+* PROBE CURRENTS FOR THE CAPACITANCES
+iprobep 0 xp dc 0 ac 0
+iproben 0 xn dc 0 ac 0
+
+* PHASE 2, NEXT-STAGE SAMPLING CAP, BOTTOM PLATE AGAINST TOP PLATE
+eloadp loadp 0 xload.bsp loadxp 1
+eloadn loadn 0 xload.bsn loadxn 1
+
+* PHASE 1, CHARGE ON EACH TOP PLATE
+* Cs and Cf share one geometry in the mdac netlist, so q / Cf = (vx - vbs) + (vx - vbf) + (Cp / Cf) vx.
+* Noiseless sources form the first part (shared) and the sum with vx (total); the post script combines
+* the three noise runs for the measured Cp / Cf.
+ecsp sharedp1 0 xp xmdac.bsp 1
+ecfp sharedp sharedp1 xp xmdac.bfp 1
+etopp totalp sharedp xp 0 1
+ecsn sharedn1 0 xn xmdac.bsn 1
+ecfn sharedn sharedn1 xn xmdac.bfn 1
+etopn totaln sharedn xn 0 1
+
+* DC PATHS OPEN AT LOOP FREQUENCIES
+* Both pairs are lower than 1 GOhm because junction leakage at 125 C through 1 GOhm pulled the summing
+* nodes 46 mV below vcmi and moved the output CM by 11 mV. Every bench path is noiseless, because a
+* 100 MOhm resistor on a summing node adds up to kT/Cf of low-frequency noise at the output.
+rsummingp xp vcmi 100meg noisy=0
+rsummingn xn vcmi 100meg noisy=0
+raveragep outp average 10meg noisy=0
+raveragen outn average 10meg noisy=0
+ecmdc cmc average vbcm vcm 1
+rloadxp loadxp vcmi 1g noisy=0
+rloadxn loadxn vcmi 1g noisy=0
+rloadoutp loadoutp vcm 1g noisy=0
+rloadoutn loadoutn vcm 1g noisy=0
+
+* BOOTSTRAP CHARGE
+* A boosted gate floats at DC, so the operating point left the bootstrapped switches nearly off.
+* Each boost capacitor gets a source across it, set per phase from the clocked copy below, so the gate
+* follows its switch at every frequency as in the stage. The 100 kOhm is low because the boosted
+* node leaks 2.5 nA (tt) to 15 nA (ff) at 125 C, and 2.5 nA through 100 MOhm lowered the gate
+* by 0.25 V.
+rholdmdacinp xmdac.inp_top holdmdacinp 100k noisy=0
+vholdmdacinp holdmdacinp xmdac.inp_bottom dc 0
+rholdmdacinn xmdac.inn_top holdmdacinn 100k noisy=0
+vholdmdacinn holdmdacinn xmdac.inn_bottom dc 0
+rholdmdactop xmdac.top_top holdmdactop 100k noisy=0
+vholdmdactop holdmdactop xmdac.top_bottom dc 0
+rholdmdacreset xmdac.reset_top holdmdacreset 100k noisy=0
+vholdmdacreset holdmdacreset xmdac.reset_bottom dc 0
+rholdmdacflipp xmdac.flipp_top holdmdacflipp 100k noisy=0
+vholdmdacflipp holdmdacflipp xmdac.flipp_bottom dc 0
+rholdmdacflipn xmdac.flipn_top holdmdacflipn 100k noisy=0
+vholdmdacflipn holdmdacflipn xmdac.flipn_bottom dc 0
+rholdmdachighp xmdac.highp_top holdmdachighp 100k noisy=0
+vholdmdachighp holdmdachighp xmdac.highp_bottom dc 0
+rholdmdachighn xmdac.highn_top holdmdachighn 100k noisy=0
+vholdmdachighn holdmdachighn xmdac.highn_bottom dc 0
+rholdmdaczero xmdac.zero_top holdmdaczero 100k noisy=0
+vholdmdaczero holdmdaczero xmdac.zero_bottom dc 0
+rholdloadinp xload.inp_top holdloadinp 100k noisy=0
+vholdloadinp holdloadinp xload.inp_bottom dc 0
+rholdloadinn xload.inn_top holdloadinn 100k noisy=0
+vholdloadinn holdloadinn xload.inn_bottom dc 0
+rholdloadtop xload.top_top holdloadtop 100k noisy=0
+vholdloadtop holdloadtop xload.top_bottom dc 0
+rholdloadreset xload.reset_top holdloadreset 100k noisy=0
+vholdloadreset holdloadreset xload.reset_bottom dc 0
+rholdloadflipp xload.flipp_top holdloadflipp 100k noisy=0
+vholdloadflipp holdloadflipp xload.flipp_bottom dc 0
+rholdloadflipn xload.flipn_top holdloadflipn 100k noisy=0
+vholdloadflipn holdloadflipn xload.flipn_bottom dc 0
+rholdloadhighp xload.highp_top holdloadhighp 100k noisy=0
+vholdloadhighp holdloadhighp xload.highp_bottom dc 0
+rholdloadhighn xload.highn_top holdloadhighn 100k noisy=0
+vholdloadhighn holdloadhighn xload.highn_bottom dc 0
+rholdloadzero xload.zero_top holdloadzero 100k noisy=0
+vholdloadzero holdloadzero xload.zero_bottom dc 0
+
+* CLOCKED COPY
+* The same mdac pair on the real phase generator and decoder, with every signal node on its bench level
+* (D = 0), run for two clock periods. Phase 1 is the clock's high half.
+vclock clocksource 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+rclock clocksource clock 100
+xcopyphase vdd 0 clock copyp1 copyp1b copyp1e copyp1eb copyp2 copyp2b copyp2e copyp2eb phasegen
+vcopyhigh copyhigh 0 0
+vcopyhighb copyhighb 0 {vdd}
+vcopylow copylow 0 {vdd}
+vcopylowb copylowb 0 0
+xcopydecode vdd 0 copyhigh copyhighb copylow copylowb copyp2 copyselp copyselpb copyseln copyselnb
++ copyselz copyselzb copydhi copydlo decode
+rcopyp vcm copyinp 500
+rcopyn vcm copyinn 500
+xcopy vdd 0 copyinp copyinn vrefp vrefn vcm vcmi vcmi vcmi vcm vcm copyp1 copyp1b copyp1e copyp1eb
++ copyp2 copyp2b copyselp copyselpb copyseln copyselnb copyselz copyselzb mdac
+xcopyload vdd 0 vcm vcm vrefp vrefn vcm vcmi vcmi vcmi copyloadoutp copyloadoutn copyp2 copyp2b copyp2e
++ copyp2eb copyp1 copyp1b 0 vdd 0 vdd 0 vdd mdac
+rcopyloadoutp copyloadoutp vcm 2k
+rcopyloadoutn copyloadoutn vcm 2k
+
+.csparam supply={vdd}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=10
+
+* BOOST VOLTAGES FROM THE CLOCKED COPY
+* Every boost capacitor has been charged once by the second period, whose two halves are the windows.
+foreach name inp inn top reset flipp flipn highp highn zero
+  save v(xcopy.{$name}_top) v(xcopy.{$name}_bottom) v(xcopyload.{$name}_top) v(xcopyload.{$name}_bottom)
+end
+save @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopy.xmtp.msky130_fd_pr__nfet_01v8[gds] @m.xcopy.xmisp.msky130_fd_pr__nfet_01v8[gds]
+tran 1n 200n
+foreach name inp inn top reset flipp flipn highp highn zero
+  let across = v(xcopy.{$name}_top) - v(xcopy.{$name}_bottom)
+  let hold_mdac_$name = 0
+  meas tran hold_mdac_$name avg across from=155n to=195n
+  let sample_mdac_$name = 0
+  meas tran sample_mdac_$name avg across from=105n to=145n
+  let across = v(xcopyload.{$name}_top) - v(xcopyload.{$name}_bottom)
+  let hold_load_$name = 0
+  meas tran hold_load_$name avg across from=155n to=195n
+  let sample_load_$name = 0
+  meas tran sample_load_$name avg across from=105n to=145n
+end
+
+* SWITCH CONDUCTANCE IN THE STAGE
+foreach name flip loadin top in
+  let stage_gds_$name = 0
+end
+meas tran stage_gds_flip avg @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_loadin avg @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_top avg @m.xcopy.xmtp.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
+meas tran stage_gds_in avg @m.xcopy.xmisp.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
+set copyplot = $curplot
+delete all
+
+* PHASE 2, AMPLIFY
+foreach name inp inn top reset flipp flipn highp highn zero
+  let value = {$copyplot}.hold_mdac_$name
+  alter vholdmdac$name dc = $&value
+  let value = {$copyplot}.hold_load_$name
+  alter vholdload$name dc = $&value
+end
+op
+let out_cm = (v(outp) + v(outn)) / 2
+wrdata op.txt out_cm
+let gds_flip = @m.xmdac.xmfp.msky130_fd_pr__nfet_01v8[gds]
+let gds_loadin = @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
+set phase2plot = $curplot
+noise v(loadp, loadn) vinput dec 50 10k 100g
+setplot previous
+wrdata phase2_noise.txt onoise_spectrum
+alter vinput acmag=0
+alter iprobep acmag=0.5
+alter iproben acmag=0.5
+alter iproben acphase=180
+ac lin 1 100k 100k
+let out_re = real(v(outp) - v(outn))
+let out_im = imag(v(outp) - v(outn))
+wrdata phase2_probe.txt out_re out_im
+
+* PHASE 1, SAMPLE
+alter vp1 dc = $&supply
+alter vp1b dc = 0
+alter vp1e dc = $&supply
+alter vp1eb dc = 0
+alter vp2 dc = 0
+alter vp2b dc = $&supply
+alter vp2e dc = 0
+alter vp2eb dc = $&supply
+alter vselz dc = 0
+alter vselzb dc = $&supply
+foreach name inp inn top reset flipp flipn highp highn zero
+  let value = {$copyplot}.sample_mdac_$name
+  alter vholdmdac$name dc = $&value
+  let value = {$copyplot}.sample_load_$name
+  alter vholdload$name dc = $&value
+end
+op
+let supply = v(vdd)
+let gds_top = @m.xmdac.xmtp.msky130_fd_pr__nfet_01v8[gds]
+let gds_in = @m.xmdac.xmisp.msky130_fd_pr__nfet_01v8[gds]
+let gds_flip = {$phase2plot}.gds_flip
+let gds_loadin = {$phase2plot}.gds_loadin
+foreach name inp inn top reset flipp flipn highp highn zero
+  let hold_mdac_$name = {$copyplot}.hold_mdac_$name
+  let hold_load_$name = {$copyplot}.hold_load_$name
+  let sample_mdac_$name = {$copyplot}.sample_mdac_$name
+  let sample_load_$name = {$copyplot}.sample_load_$name
+end
+foreach name flip loadin top in
+  let stage_gds_$name = {$copyplot}.stage_gds_$name
+end
+wrdata switches.txt supply hold_mdac_inp hold_mdac_inn hold_mdac_top hold_mdac_reset hold_mdac_flipp
++ hold_mdac_flipn hold_mdac_highp hold_mdac_highn hold_mdac_zero hold_load_inp hold_load_inn hold_load_top
++ hold_load_reset hold_load_flipp hold_load_flipn hold_load_highp hold_load_highn hold_load_zero
++ sample_mdac_inp sample_mdac_inn sample_mdac_top sample_mdac_reset sample_mdac_flipp
++ sample_mdac_flipn sample_mdac_highp sample_mdac_highn sample_mdac_zero sample_load_inp sample_load_inn
++ sample_load_top sample_load_reset sample_load_flipp sample_load_flipn sample_load_highp sample_load_highn
++ sample_load_zero gds_flip gds_loadin gds_top gds_in
++ stage_gds_flip stage_gds_loadin stage_gds_top stage_gds_in
+ac lin 1 10meg 10meg
+let top_re = real(v(xp) - v(xn))
+let top_im = imag(v(xp) - v(xn))
+wrdata phase1_probe.txt top_re top_im
+
+* SAMPLED CHARGE, ONE SIDE AND DIFFERENTIAL
+alter iprobep acmag=0
+alter iproben acmag=0
+alter vinput acmag=1
+noise v(sharedp) vinput dec 50 10k 100g
+setplot previous
+wrdata side_shared_noise.txt onoise_spectrum
+noise v(xp) vinput dec 50 10k 100g
+setplot previous
+wrdata side_top_noise.txt onoise_spectrum
+noise v(totalp) vinput dec 50 10k 100g
+setplot previous
+wrdata side_total_noise.txt onoise_spectrum
+noise v(sharedp, sharedn) vinput dec 50 10k 100g
+setplot previous
+wrdata shared_noise.txt onoise_spectrum
+noise v(xp, xn) vinput dec 50 10k 100g
+setplot previous
+wrdata top_noise.txt onoise_spectrum
+noise v(totalp, totaln) vinput dec 50 10k 100g
+setplot previous
+wrdata total_noise.txt onoise_spectrum
+.endc
+
+.end
