@@ -49,9 +49,10 @@ check: test pending signoff
 block-checks: netlists
 	tclsh benches/checks/run.tcl
 
-# 200 mismatch samples of the settling bench at 1.62 V; the result is kept even when it fails
+# 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
 yield200: netlists
-	signoff sim $(CONFIG) stage_settle --corner ss_hot --samples 200 --at vdd=1.62 | tee doc/runs/yield200.txt
+	@mkdir -p doc/runs
+	-signoff sim $(CONFIG) stage_settle --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
 
 clean:
 	rm -rf build

@@ -34,15 +34,21 @@ xstage vdd 0 clk vinp vinn vrefp vrefn vcm vcmi voutp voutn dhi dlo p1 p1b p1e p
 
 * NEXT-STAGE LOAD
 * A second mdac on the swapped phases. Its summing nodes sit at vcmi, where its amplifier would hold them,
-* and in our phase 1 its caps are driven through its own switches to the preset from the sources below.
+* and in our phase 1 its caps are driven through its own switches to the preset, as its decoder would.
+* The preset sign picks selp or seln, because only the vrefp side of its reference switches is bootstrapped.
 xload vdd 0 voutp voutn lrefp lrefn vcm vcmi vcmi vcmi loutp loutn p2 p2b p2e p2eb p1 p1b
-+ p1 p1b 0 vdd 0 vdd mdac
-vlrefp lrefp 0 pwl(0 {level_cm-preset} 100n {level_cm-preset} 101n {level_cm-preset} 240n {level_cm-preset} 241n {level_cm+preset}
-+ 380n {level_cm+preset} 381n {level_cm-preset} 520n {level_cm-preset} 521n {level_cm+preset})
-vlrefn lrefn 0 pwl(0 {level_cm+preset} 100n {level_cm+preset} 101n {level_cm+preset} 240n {level_cm+preset} 241n {level_cm-preset}
-+ 380n {level_cm-preset} 381n {level_cm+preset} 520n {level_cm+preset} 521n {level_cm-preset})
-rloutp lrefp loutp 2k
-rloutn lrefn loutn 2k
++ lselp lselpb lseln lselnb 0 vdd mdac
+vlrefp lrefp 0 {level_cm+preset}
+vlrefn lrefn 0 {level_cm-preset}
+vsign sign 0 pwl(0 -1 240n -1 241n 1 380n 1 381n -1 520n -1 521n 1)
+blselp lselp 0 v = v(p1) * u(v(sign))
+blselpb lselpb 0 v = v(vdd) - v(lselp)
+blseln lseln 0 v = v(p1) * u(-v(sign))
+blselnb lselnb 0 v = v(vdd) - v(lseln)
+bloutp loutp_source 0 v = {level_cm} + {preset} * v(sign)
+bloutn loutn_source 0 v = {level_cm} - {preset} * v(sign)
+rloutp loutp_source loutp 2k
+rloutn loutn_source loutn 2k
 
 * CMFB START
 * cmc has no DC path, so the sense caps start at their settled charge: cmc at vbcm with the outputs at vcm.
