@@ -5,12 +5,28 @@ namespace eval device {
     variable kit_lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice
     variable sweep_width 10.0          ;# um
     variable sweep_vds 0.6             ;# V, magnitude
-    variable source_vds 0.3            ;# V, twin sweep for the gds of current sources
+    variable drain_voltages {0.02 0.05 0.1 0.15 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.8 1.0 1.3 1.6 2.0}    ;# V, twins for gds
     variable lengths {nfet {0.15 0.5 1 2} pfet {0.5 1 2}}    ;# um
     variable fit_max 20.0              ;# gm/ID window of the fit, 1/V
     variable fit_share 0.75            ;# of the weak-inversion peak, when lower than fit_max
     variable fit_min 4.0
-    variable columns {id gm gds cgg cjd cgdo idlow gdslow}
+    variable columns {id gm gds cgg cjd cgdo}
+}
+
+# Current and gds columns of the twin at one drain voltage
+proc device::twin_columns {vds} {
+    set millivolts [expr {round(1000.0 * $vds)}]
+    return [list id$millivolts gds$millivolts]
+}
+
+proc device::all_columns {} {
+    variable columns
+    variable drain_voltages
+    set names $columns
+    foreach vds $drain_voltages {
+        lappend names {*}[twin_columns $vds]
+    }
+    return $names
 }
 
 # MODEL
@@ -71,7 +87,7 @@ proc device::density_for {params target} {
 
 # Reads one device sweep (wrdata with names) into a dict of per-um magnitudes
 proc device::read_sweep {path} {
-    variable columns
+    set columns [all_columns]
     if {![file exists $path]} {
         error "sweep file $path is missing"
     }
@@ -265,8 +281,8 @@ proc device::fit {sweep} {
     return $params
 }
 
-# Per-um quantity of a sweep at current density J, interpolated in log J
-proc device::lookup {sweep name density {scale id}} {
+# Value of a sweep column at current density J, interpolated in log J
+proc device::interpolate {sweep name density {scale id}} {
     variable sweep_width
     set currents [dict get $sweep $scale]
     set values [dict get $sweep $name]
@@ -277,13 +293,45 @@ proc device::lookup {sweep name density {scale id}} {
         if {$current >= $target && $previous >= 0 && [lindex $currents $previous] > 0} {
             set low [lindex $currents $previous]
             set weight [expr {log($target / $low) / log($current / $low)}]
-            set value [expr {[lindex $values $previous] + $weight * ([lindex $values $index] - [lindex $values $previous])}]
-            return [expr {$value / $sweep_width}]
+            return [expr {[lindex $values $previous] + $weight * ([lindex $values $index] - [lindex $values $previous])}]
         }
         set previous $index
         incr index
     }
     error "current density $density A/um is outside the sweep"
+}
+
+# Per-um quantity of a sweep at current density J
+proc device::lookup {sweep name density {scale id}} {
+    variable sweep_width
+    return [expr {[interpolate $sweep $name $density $scale] / $sweep_width}]
+}
+
+# gds per um at density J and drain voltage vds, linear in log(gds) between the twins around vds
+proc device::gds_at {sweep density vds} {
+    variable drain_voltages
+    set voltages [lsort -real $drain_voltages]
+    if {$vds < [lindex $voltages 0] || $vds > [lindex $voltages end]} {
+        error [format "drain voltage %.3f V is outside the twin sweeps (%s to %s V)" $vds \
+            [lindex $voltages 0] [lindex $voltages end]]
+    }
+    foreach low [lrange $voltages 0 end-1] high [lrange $voltages 1 end] {
+        if {$vds <= $high} break
+    }
+    lassign [twin_columns $low] low_current low_gds
+    lassign [twin_columns $high] high_current high_gds
+    set lower [lookup $sweep $low_gds $density $low_current]
+    set upper [lookup $sweep $high_gds $density $high_current]
+    if {$lower <= 0.0 || $upper <= 0.0} {
+        error "gds at $density A/um is not positive near $vds V"
+    }
+    set weight [expr {($vds - $low) / ($high - $low)}]
+    return [expr {exp(log($lower) + $weight * (log($upper) - log($lower)))}]
+}
+
+# Gate voltage at density J in the main sweep, with the source at the bulk
+proc device::vgs_at {sweep density} {
+    return [interpolate $sweep vgs $density]
 }
 
 # DECKS
@@ -296,7 +344,7 @@ proc device::instance_name {type} {
 proc device::write_deck {path models temp {netlist {}}} {
     variable sweep_width
     variable sweep_vds
-    variable source_vds
+    variable drain_voltages
     variable lengths
     set width $sweep_width
     set junction [format %.4g [expr {$width * 0.29}]]
@@ -308,8 +356,11 @@ proc device::write_deck {path models temp {netlist {}}} {
     if {$netlist ne ""} {
         lappend lines ".include $netlist"
     }
-    lappend lines "vgate gn 0 0" "egate gp 0 gn 0 -1" \
-        "vdn dn 0 $sweep_vds" "vdp dp 0 -$sweep_vds" "vdnlow dnlow 0 $source_vds" "vdplow dplow 0 -$source_vds"
+    lappend lines "vgate gn 0 0" "egate gp 0 gn 0 -1" "vdn dn 0 $sweep_vds" "vdp dp 0 -$sweep_vds"
+    foreach vds $drain_voltages {
+        set millivolts [expr {round(1000.0 * $vds)}]
+        lappend lines "vdn$millivolts dn$millivolts 0 $vds" "vdp$millivolts dp$millivolts 0 -$vds"
+    }
     set geometry "W=$width nf=1 ad=$junction as=$junction pd=$perimeter ps=$perimeter\
         nrd=[format %.4g [expr {0.29 / $width}]] nrs=[format %.4g [expr {0.29 / $width}]] sa=0 sb=0 sd=0"
     set saves {}
@@ -320,14 +371,19 @@ proc device::write_deck {path models temp {netlist {}}} {
             incr index
             set name x${type}$index
             lappend lines "vs${type}$index $drain d${type}$index 0" \
-                "$name d${type}$index $gate 0 0 [instance_name $type] L=$length $geometry" \
-                "vs${type}${index}low ${drain}low d${type}${index}low 0" \
-                "${name}low d${type}${index}low $gate 0 0 [instance_name $type] L=$length $geometry"
+                "$name d${type}$index $gate 0 0 [instance_name $type] L=$length $geometry"
             set device "@m.$name.m[instance_name $type]"
             foreach parameter {gm gds cgg capbd cgdo} {
                 lappend saves "$device\[$parameter\]"
             }
-            lappend saves "@m.${name}low.m[instance_name $type]\[gds\]" "i(vs${type}$index)" "i(vs${type}${index}low)"
+            lappend saves "i(vs${type}$index)"
+            foreach vds $drain_voltages {
+                set twin ${name}v[expr {round(1000.0 * $vds)}]
+                set node d${type}${index}v[expr {round(1000.0 * $vds)}]
+                lappend lines "vs$twin $drain[expr {round(1000.0 * $vds)}] $node 0" \
+                    "$twin $node $gate 0 0 [instance_name $type] L=$length $geometry"
+                lappend saves "@m.$twin.m[instance_name $type]\[gds\]" "i(vs$twin)"
+            }
             lappend writes [list $type $length $index $device]
         }
     }
@@ -335,11 +391,15 @@ proc device::write_deck {path models temp {netlist {}}} {
         "dc vgate 0 1.8 0.01" "set wr_singlescale" "set wr_vecnames"
     foreach item $writes {
         lassign $item type length index device
-        set twin "@m.x${type}${index}low.m[instance_name $type]"
         lappend lines "let id = abs(i(vs${type}$index))" "let gm = $device\[gm\]" \
             "let gds = $device\[gds\]" "let cgg = $device\[cgg\]" "let cjd = $device\[capbd\]" \
-            "let cgdo = $device\[cgdo\]" "let idlow = abs(i(vs${type}${index}low))" "let gdslow = $twin\[gds\]" \
-            "wrdata [sweep_name $type $length] id gm gds cgg cjd cgdo idlow gdslow"
+            "let cgdo = $device\[cgdo\]"
+        foreach vds $drain_voltages {
+            set twin x${type}${index}v[expr {round(1000.0 * $vds)}]
+            lassign [twin_columns $vds] current conductance
+            lappend lines "let $current = abs(i(vs$twin))" "let $conductance = @m.$twin.m[instance_name $type]\[gds\]"
+        }
+        lappend lines "wrdata [sweep_name $type $length] [all_columns]"
     }
     lappend lines ".endc" ".end"
     set channel [open $path w]

@@ -9,6 +9,10 @@ namespace eval ota {
     variable misc_load 0.15e-12        ;# F, CMFB and junctions on each output
     variable cap_factor {nom 1.0 high 1.114 low 0.886}
     variable parasitic {nom 0.15e-12 high 0.16e-12 low 0.14e-12}
+    variable vcm 0.75                  ;# V, output common mode
+    variable vcmi 0.95                 ;# V, input common mode
+    variable swing 0.25                ;# V, output excursion per leg at full-scale residue
+    variable body_shift 0.04           ;# V, input threshold rise with the source at the tail
 }
 
 # SETTLING
@@ -80,23 +84,71 @@ proc ota::phase_margin {omega_u poles} {
 
 # DEVICES
 
-# gm, capacitances and gds of one device at its current (A) and width (um), in SI units
-proc ota::device_point {fit sweep width current} {
+# gm, capacitances and gds of one device at its current (A), width (um) and drain voltage, in SI units
+proc ota::device_point {fit sweep width current vds} {
     set density [expr {$current / $width}]
     return [dict create \
         gm [expr {[device::gm $fit $density] * $width}] \
         gamma [device::gamma $fit $density] \
         vdsat [expr {2.0 * $current / ([device::gm $fit $density] * $width)}] \
+        vgs [device::vgs_at $sweep $density] \
         cgg [expr {[device::lookup $sweep cgg $density] * $width}] \
         cj [expr {[device::lookup $sweep cjd $density] * $width}] \
         cgdo [expr {[device::lookup $sweep cgdo $density] * $width}] \
-        gds [expr {[device::lookup $sweep gds $density] * $width}] \
-        gds_source [expr {[device::lookup $sweep gdslow $density idlow] * $width}]]
+        vds $vds \
+        current $current \
+        gds [expr {[device::gds_at $sweep $density $vds] * $width}]]
+}
+
+# Branch currents at a corner from the tt currents and the tail and source factors of the bias
+proc ota::branch_currents {corner currents} {
+    set tail [dict get $corner tail]
+    set source [dict get $corner source]
+    set input [expr {[dict get $currents M1] * $tail}]
+    set branch [expr {[dict get $currents M4] * $source - $input}]
+    if {$branch <= 0.0} {
+        error "the PMOS sources leave no current for the output branches"
+    }
+    return [dict create M1 $input M3 [expr {[dict get $currents M3] * $tail}] \
+        M4 [expr {[dict get $currents M4] * $source}] M6 $branch M8 $branch M10 $branch]
+}
+
+# The tail sits one input Vgs below vcmi; the sweep has the source on the bulk, so body effect is left out
+proc ota::tail_voltage {sizes corner currents} {
+    variable vcmi
+    variable swing
+    variable body_shift
+    lassign [dict get $sizes M1] type width length
+    set current [dict get [branch_currents $corner $currents] M1]
+    set vgs [device::vgs_at [dict get $corner sweeps $type $length] [expr {$current / $width}]]
+    return [expr {$vcmi - $vgs - $body_shift}]
+}
+
+# Tail voltage above the 2 ID/gm of M3
+proc ota::tail_margin {sizes corner currents} {
+    lassign [dict get $sizes M3] type width length
+    set density [expr {[dict get [branch_currents $corner $currents] M3] / $width}]
+    set vdsat [expr {2.0 / [device::gm_over_id [dict get $corner fits $type $length] $density]}]
+    return [expr {[tail_voltage $sizes $corner $currents] - $vdsat}]
+}
+
+# Half-circuit gain with one output at the given voltage; only the cascodes see the output move
+proc ota::output_gain {sizes corner points fold sink output} {
+    set gds {}
+    foreach name {M6 M8} vds [list [expr {$fold - $output}] [expr {$output - $sink}]] {
+        lassign [dict get $sizes $name] type width length
+        set density [expr {[dict get $points $name current] / $width}]
+        dict set gds $name [expr {[device::gds_at [dict get $corner sweeps $type $length] $density $vds] * $width}]
+    }
+    set down [expr {(1.0 + [dict get $points M8 gm] / [dict get $gds M8]) / [dict get $points M10 gds]}]
+    set up [expr {(1.0 + [dict get $points M6 gm] / [dict get $gds M6]) \
+        / ([dict get $points M4 gds] + [dict get $points M1 gds])}]
+    return [expr {[dict get $points M1 gm] * $up * $down / ($up + $down)}]
 }
 
 # CORNER FIGURES
 
-# sizes: name -> {type W L nf}; corner: dict of fits, sweeps, scale, cap, temp
+# sizes: name -> {type W L nf}; corner: dict of fits, sweeps and the sizing::corners fields
 proc ota::evaluate {sizes corner currents} {
     variable step
     variable band
@@ -109,13 +161,21 @@ proc ota::evaluate {sizes corner currents} {
     variable parasitic
     variable boltzmann
 
-    set scale [dict get $corner scale]
+    variable vcm
+    variable vcmi
+    variable swing
+
+    set branch [branch_currents $corner $currents]
+    set tail_v [tail_voltage $sizes $corner $currents]
+    set vdd [dict get $corner vdd]
+    set fold [expr {$vdd - [dict get $corner source_drop]}]
+    set drains [dict create M1 [expr {$fold - $tail_v}] M3 $tail_v M4 [dict get $corner source_drop] \
+        M6 [expr {$fold - $vcm}] M8 [expr {$vcm - [dict get $corner sink_drop]}] M10 [dict get $corner sink_drop]]
     set points {}
     foreach name {M1 M3 M4 M6 M8 M10} {
         lassign [dict get $sizes $name] type width length
-        set current [expr {[dict get $currents $name] * $scale}]
         dict set points $name [device_point [dict get $corner fits $type $length] \
-            [dict get $corner sweeps $type $length] $width $current]
+            [dict get $corner sweeps $type $length] $width [dict get $branch $name] [dict get $drains $name]]
     }
     set input [dict get $points M1]
 
@@ -134,11 +194,11 @@ proc ota::evaluate {sizes corner currents} {
     set cascode [expr {[dict get $points M8 gm] / ([dict get $points M8 cgg] + [dict get $points M8 cj] \
         + [dict get $points M10 cj] + [dict get $points M10 cgdo])}]
     set switch [expr {1.0 / ($switch_resistance * $switch_load)}]
-    set poles [list $folding $cascode $switch]
-    set omega_nd [expr {1.0 / (1.0 / $folding + 1.0 / $cascode + 1.0 / $switch)}]
+    set poles [list $folding $switch]
+    set omega_nd [expr {1.0 / (1.0 / $folding + 1.0 / $switch)}]
 
     # Slewing, then the second-order envelope
-    set tail [expr {[dict get $currents M3] * $scale}]
+    set tail [dict get $branch M3]
     set linear_step [expr {min($step, $tail / ($beta * $gm))}]
     set slewing [expr {$tau * ($step / $linear_step - 1.0)}]
     set linear [linear_time $omega_u $omega_nd $linear_step $band]
@@ -151,11 +211,17 @@ proc ota::evaluate {sizes corner currents} {
         + [dict get $points M10 gamma] * [dict get $points M10 gm]) / ([dict get $input gamma] * $gm)}]
     set amplify [expr {2.0 * $kt * [dict get $input gamma] * $factor / ($beta * $load)}]
 
-    # Gain; sources and sinks take the gds of the low-drain-voltage sweep
-    set down [expr {[dict get $points M8 gm] / [dict get $points M8 gds] / [dict get $points M10 gds_source]}]
-    set up [expr {[dict get $points M6 gm] / [dict get $points M6 gds] \
-        / ([dict get $points M4 gds_source] + [dict get $input gds])}]
-    set gain [expr {20.0 * log10($gm * $up * $down / ($up + $down))}]
+    # Gain, every gds at its own drain voltage; the chord gain is the harmonic mean over the swing
+    set sink [dict get $corner sink_drop]
+    set gain [expr {20.0 * log10([output_gain $sizes $corner $points $fold $sink $vcm])}]
+    set steps 10
+    set inverse 0.0
+    for {set k 0} {$k <= $steps} {incr k} {
+        set output [expr {$vcm + $swing * (2.0 * $k / $steps - 1.0)}]
+        set weight [expr {($k == 0 || $k == $steps) ? 0.5 : 1.0}]
+        set inverse [expr {$inverse + $weight / [output_gain $sizes $corner $points $fold $sink $output] / $steps}]
+    }
+    set chord [expr {-20.0 * log10($inverse)}]
 
     return [dict create \
         gm_ms [expr {$gm * 1e3}] \
@@ -177,7 +243,12 @@ proc ota::evaluate {sizes corner currents} {
         noise_v2 [expr {$sampled + $amplify}] \
         noise_factor $factor \
         gain_db $gain \
+        chord_db $chord \
         vdsat_mv [dict map {name point} $points {expr {round([dict get $point vdsat] * 1e3)}}] \
+        vds_mv [dict map {name point} $points {expr {round([dict get $point vds] * 1e3)}}] \
+        gm_gds [dict map {name point} $points {expr {round([dict get $point gm] / [dict get $point gds])}}] \
+        tail_v $tail_v \
+        tail_margin_v [expr {$tail_v - [dict get $points M3 vdsat]}] \
         headroom_n_v [expr {[dict get $points M8 vdsat] + [dict get $points M10 vdsat] + 0.05}] \
         headroom_p_v [expr {[dict get $points M4 vdsat] + [dict get $points M6 vdsat] + 0.05}]]
 }

@@ -7,27 +7,32 @@ namespace eval sizing {
     variable run_folder [file join $root build sizing]
     variable output [file join $root sizing ota_sizes.txt]
 
-    # name model temp bias-current scale cap; ss currents from the constant-gm budget
+    # The tail and source factors scale the tt currents, and the drops are the M4 and M10 drain
+    # voltages, all read from the schematic's operating point in ota_ac; ff_hot is ff_cold at 125 C
     variable corners {
-        tt       tt 27   1.0               nom
-        ss_hot   ss 125  250/280.0         high
-        ss_cold  ss -40  138/280.0         high
-        ff_cold  ff -40  1.0               low
-        ff_hot   ff 125  1.0               low
+        tt       tt 27   1.80 nom   0.972 1.022 0.242 0.223
+        ss_hot   ss 125  1.62 high  1.001 1.035 0.281 0.264
+        ss_cold  ss -40  1.62 high  0.653 0.679 0.170 0.164
+        ff_cold  ff -40  1.98 low   0.984 1.059 0.215 0.196
+        ff_hot   ff 125  1.98 low   1.546 1.639 0.363 0.327
     }
+    variable corner_fields {model temp vdd cap tail source source_drop sink_drop}
 
     # Currents at tt, A
     variable currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 150e-6}
 
-    variable lengths {M1 0.5 M3 1 M4 1 M6 1 M8 1 M10 2}
+    variable lengths {M1 0.5 M3 1 M4 2 M6 1 M8 2 M10 2}
     variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M10 nfet}
 
-    # 2 ID/gm targets at ss_hot, V; each stack ends about 30 mV inside its headroom line
-    variable vdsat_targets {M3 0.20 M4 0.27 M6 0.27 M8 0.21 M10 0.21}
+    # 2 ID/gm targets at ss_hot, V; the stacks keep their gain out to 0.25 V either side of vcm
+    variable vdsat_targets {M3 0.14 M4 0.22 M6 0.22 M8 0.15 M10 0.15}
     variable finger_max 8.0            ;# um
     variable margin_min 65.0           ;# deg at ff_cold
     variable noise_max 7.9e-8          ;# V^2 at ff, cap low, 125 C
     variable settle_max 35.0           ;# ns at ss_hot and ss_cold
+    variable tail_margin_min 0.05      ;# V, tail voltage above the 2 ID/gm of M3 at every corner
+    variable gain_min 70.0             ;# dB at ss_hot, at vcm
+    variable chord_min 68.0            ;# dB over the full swing at the four signoff corners
 }
 
 # SWEEPS AND FITS
@@ -35,15 +40,23 @@ namespace eval sizing {
 proc sizing::fit_corners {} {
     variable run_folder
     variable corners
+    variable corner_fields
     set decks {}
-    foreach {name model temp scale cap} $corners {
+    foreach [list name {*}$corner_fields] $corners {
         set folder [file join $run_folder $name]
         lappend decks {*}[device::sweep_corner $folder ".lib $device::kit_lib $model" $temp]
     }
     device::run_decks $decks
+    return [load_corners]
+}
 
+# Fits the sweeps already in the run folder
+proc sizing::load_corners {} {
+    variable run_folder
+    variable corners
+    variable corner_fields
     set result {}
-    foreach {name model temp scale cap} $corners {
+    foreach [list name {*}$corner_fields] $corners {
         set sweeps [device::load_corner [file join $run_folder $name]]
         set fits {}
         dict for {type by_length} $sweeps {
@@ -51,8 +64,11 @@ proc sizing::fit_corners {} {
                 dict set fits $type $length [device::fit $sweep]
             }
         }
-        dict set result $name [dict create sweeps $sweeps fits $fits temp $temp \
-            scale [expr $scale] cap $cap]
+        set corner [dict create sweeps $sweeps fits $fits]
+        foreach field [lrange $corner_fields 1 end] {
+            dict set corner $field [set $field]
+        }
+        dict set result $name $corner
     }
     return $result
 }
@@ -76,11 +92,12 @@ proc sizing::size_sources {corner} {
     variable types
     variable vdsat_targets
     set sizes {}
+    set branch [ota::branch_currents $corner $currents]
     dict for {name target} $vdsat_targets {
         set type [dict get $types $name]
         set length [dict get $lengths $name]
         set fit [dict get $corner fits $type $length]
-        set current [expr {[dict get $currents $name] * [dict get $corner scale]}]
+        set current [dict get $branch $name]
         set density [device::density_for $fit [expr {2.0 / $target}]]
         lassign [fingers [expr {$current / $density}]] width count
         dict set sizes $name [list $type $width $length $count]
@@ -89,15 +106,24 @@ proc sizing::size_sources {corner} {
 }
 
 # Input pair: r falls as the pair widens, so the ff_cold margin bounds it from above.
-# Take the smallest pair within 0.3 ns of the best worst-case settling among those that keep the margin.
+# Take the widest pair within 0.3 ns of the best worst-case settling among those that keep the margin,
+# since gm1 sets the gain once the output resistance is fixed.
 proc sizing::size_input {sizes fits} {
     variable currents
     variable lengths
     variable margin_min
+    variable tail_margin_min
     set results {}
     for {set width 4.0} {$width <= 120.0} {set width [expr {$width * 1.05}]} {
         lassign [fingers $width 1] rounded count
         dict set sizes M1 [list nfet $rounded [dict get $lengths M1] $count]
+        set squeezed 0
+        dict for {name corner} $fits {
+            if {[ota::tail_margin $sizes $corner $currents] < $tail_margin_min} {
+                set squeezed 1
+            }
+        }
+        if {$squeezed} continue
         set fast [ota::evaluate $sizes [dict get $fits ff_cold] $currents]
         if {[dict get $fast pm_deg] < $margin_min} continue
         set worst 0.0
@@ -108,10 +134,10 @@ proc sizing::size_input {sizes fits} {
         lappend results [list $rounded $count $worst]
     }
     if {![llength $results]} {
-        error "no input pair keeps $margin_min degrees at ff_cold"
+        error "no input pair keeps $margin_min degrees at ff_cold and $tail_margin_min V across the tail"
     }
     set best [lindex [lsort -real -index 2 $results] 0 2]
-    foreach item $results {
+    foreach item [lreverse $results] {
         if {[lindex $item 2] <= $best + 0.3} {
             return [lrange $item 0 1]
         }
@@ -144,15 +170,16 @@ proc sizing::write_sizes {path sizes fits} {
     lappend lines "# NAME W L NF (um)"
     lappend lines {*}[device_lines $sizes]
     lappend lines "# Model figures per corner from the charge-sheet fit at that corner (ff_hot is ff, cap low, 125 C)"
-    lappend lines "# noise is given at 125 C only, gain_db takes sources and sinks at 0.3 V"
-    lappend lines "# corner   settle_ns slew_ns tau_ns tau_env_ns  r    pm_deg gm_ms noise_v2 gain_db"
+    lappend lines "# noise is given at 125 C only; gain_db is at vcm and chord_db over vcm +/- 0.25 V per leg"
+    lappend lines "# corner   settle_ns slew_ns tau_ns tau_env_ns  r    pm_deg gm_ms noise_v2 gain_db chord_db tail_v"
     foreach name [dict keys $fits] {
         set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
         set noise [expr {[dict get $fits $name temp] == 125 ? [format %.2e [dict get $figures noise_v2]] : "-"}]
-        lappend lines [format "# %-8s %9.1f %7.1f %6.2f %10.2f %5.2f %6.1f %5.2f %8s %7.1f" $name \
+        lappend lines [format "# %-8s %9.1f %7.1f %6.2f %10.2f %5.2f %6.1f %5.2f %8s %7.1f %8.1f %6.3f" $name \
             [dict get $figures settle_ns] [dict get $figures slewing_ns] [dict get $figures tau_ns] \
             [dict get $figures tau_env_ns] [dict get $figures r] [dict get $figures pm_deg] \
-            [dict get $figures gm_ms] $noise [dict get $figures gain_db]]
+            [dict get $figures gm_ms] $noise [dict get $figures gain_db] [dict get $figures chord_db] \
+            [dict get $figures tail_v]]
     }
     set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
     lappend lines [format "# headroom at ss_hot: NMOS stack %.3f V (max 0.5), PMOS stack %.3f V (max 0.62)" \
@@ -168,6 +195,9 @@ proc sizing::check {sizes fits} {
     variable margin_min
     variable noise_max
     variable settle_max
+    variable gain_min
+    variable chord_min
+    variable tail_margin_min
     set misses {}
     set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
     if {[dict get $hot headroom_n_v] > 0.5} {
@@ -189,6 +219,21 @@ proc sizing::check {sizes fits} {
     set noise [dict get [ota::evaluate $sizes [dict get $fits ff_hot] $currents] noise_v2]
     if {$noise > $noise_max} {
         lappend misses [format "noise %.3g V^2 at ff, cap low, 125 C" $noise]
+    }
+    if {[dict get $hot gain_db] < $gain_min} {
+        lappend misses [format "gain %.1f dB at ss_hot" [dict get $hot gain_db]]
+    }
+    foreach name {tt ss_hot ss_cold ff_cold} {
+        set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
+        if {[dict get $figures chord_db] < $chord_min} {
+            lappend misses [format "chord gain %.1f dB at %s" [dict get $figures chord_db] $name]
+        }
+    }
+    dict for {name corner} $fits {
+        set margin [ota::tail_margin $sizes $corner $currents]
+        if {$margin < $tail_margin_min} {
+            lappend misses [format "tail margin %.3f V at %s" $margin $name]
+        }
     }
     if {[llength $misses]} {
         error "sizes miss their targets: [join $misses {; }]"

@@ -10,20 +10,27 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# Synthetic sweep of a 10 um device that follows the model exactly
-proc synthetic_sweep {params} {
-    set sweep [dict create vgs {} id {} gm {} gds {} cgg {} cjd {} cgdo {} idlow {} gdslow {}]
+# Synthetic sweep of a 10 um device that follows the model exactly; gds falls as 1/Vds in the twins
+proc synthetic_sweep {params {twin_gds {}}} {
+    set sweep [dict create vgs {} id {} gm {} gds {} cgg {} cjd {} cgdo {}]
     for {set k 0} {$k < 161} {incr k} {
         set current [expr {1e-10 * 10 ** ($k / 20.0)}]
-        dict lappend sweep vgs [expr {0.01 * $k}]
+        dict lappend sweep vgs [expr {0.005 * $k}]
         dict lappend sweep id $current
         dict lappend sweep gm [expr {[device::gm $params [expr {$current / 10.0}]] * 10.0}]
         dict lappend sweep gds [expr {$current / 20.0}]
         dict lappend sweep cgg 2e-14
         dict lappend sweep cjd 1e-14
         dict lappend sweep cgdo 2.5e-15
-        dict lappend sweep idlow $current
-        dict lappend sweep gdslow [expr {$current / 10.0}]
+        foreach vds $device::drain_voltages {
+            lassign [device::twin_columns $vds] current_column gds_column
+            dict lappend sweep $current_column $current
+            if {$twin_gds eq "flat"} {
+                dict lappend sweep $gds_column [expr {$current / 20.0}]
+            } else {
+                dict lappend sweep $gds_column [expr {$current * 0.03 / $vds}]
+            }
+        }
     }
     return $sweep
 }
@@ -136,6 +143,24 @@ test sweep-7 {lookup interpolates per um of width} -body {
     format %.4g [device::lookup $sweep gds 1e-10]
 } -result 5e-12
 
+test sweep-9 {gds at a twin's own drain voltage is that twin's} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    # first row: 1 nA in the main device, 0.98 nA in each twin, gds = 0.03 * 1 nA / Vds per 10 um
+    format %.4g [device::gds_at $sweep 0.98e-10 0.3]
+} -result 1e-11
+
+test sweep-10 {gds between twins is interpolated in log} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    set low [expr {0.03e-9 / 0.3 / 10.0}]
+    set high [expr {0.03e-9 / 0.35 / 10.0}]
+    near [device::gds_at $sweep 0.98e-10 0.32] [expr {exp(log($low) + 0.4 * (log($high) - log($low)))}] 1e-9
+} -result 1
+
+test sweep-11 {gds outside the twin voltages fails} -body {
+    set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
+    device::gds_at $sweep 1e-10 2.5
+} -returnCodes error -match glob -result {drain voltage 2.500 V is outside the twin sweeps*}
+
 test sweep-8 {lookup outside the sweep fails} -body {
     set sweep [device::read_sweep [file join $cases valid_sweep.txt]]
     device::lookup $sweep gds 1.0
@@ -170,9 +195,9 @@ test loop-5 {r = 4 is critically damped and faster than first order} -body {
 
 # CORNER FIGURES
 
-proc synthetic_corner {} {
-    set sweep [synthetic_sweep $::known]
-    set corner [dict create temp 125 scale 0.5 cap high]
+proc synthetic_corner {{twin_gds {}}} {
+    set sweep [synthetic_sweep $::known $twin_gds]
+    set corner [dict create temp 125 cap high vdd 1.62 tail 0.5 source 0.5 source_drop 0.3 sink_drop 0.3]
     foreach type {nfet pfet} {
         foreach length {0.5 1 2} {
             dict set corner fits $type $length $::known
@@ -208,6 +233,51 @@ test corner-3 {the sampled noise term at 125 C with cap high} -body {
     set unit [expr {0.7e-12 * 1.114}]
     set sampled [expr {2.0 * 1.380649e-23 * 398.15 * (2.0 * $unit + 0.16e-12) / ($unit * $unit)}]
     expr {[dict get $figures noise_v2] > $sampled && [dict get $figures noise_v2] < 2.5 * $sampled}
+} -result 1
+
+test corner-4 {output branches take what the sources leave after the input pair} -body {
+    set branch [ota::branch_currents [dict create tail 0.5 source 0.8] $synthetic_currents]
+    set results {}
+    foreach {name expected} {M1 70e-6 M3 140e-6 M4 232e-6 M6 162e-6 M8 162e-6 M10 162e-6} {
+        lappend results [near [dict get $branch $name] $expected 1e-9]
+    }
+    set results
+} -result {1 1 1 1 1 1}
+
+test corner-5 {sources that leave nothing for the output branches fail} -body {
+    ota::branch_currents [dict create tail 1.0 source 0.4] $synthetic_currents
+} -returnCodes error -match glob -result {*no current for the output branches}
+
+test corner-6 {the tail sits one input Vgs and the body shift below vcmi} -body {
+    set corner [synthetic_corner]
+    set vgs [device::vgs_at [dict get $corner sweeps nfet 0.5] [expr {70e-6 / 20.0}]]
+    near [ota::tail_voltage $synthetic_sizes $corner $synthetic_currents] [expr {0.95 - $vgs - 0.04}] 1e-9
+} -result 1
+
+test corner-7 {with gds independent of Vds the chord gain equals the gain at vcm} -body {
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner flat] $synthetic_currents]
+    near [dict get $figures chord_db] [dict get $figures gain_db] 1e-9
+} -result 1
+
+test corner-8 {gds rising towards either end of the swing puts the chord below the gain at vcm} -body {
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    expr {[dict get $figures chord_db] < [dict get $figures gain_db] - 0.05}
+} -result 1
+
+test corner-9 {the gain follows gm1 times the two output resistances in parallel} -body {
+    # flat twins: every gds is I/20 per um at its density, every gm from the fit
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner flat] $synthetic_currents]
+    set gm1 [expr {[device::gm $known 3.5e-6] * 20.0}]
+    set gds1 [expr {70e-6 / 20.0}]
+    set gds4 [expr {145e-6 / 20.0}]
+    set branch 75e-6
+    set gm6 [expr {[device::gm $known [expr {$branch / 40.0}]] * 40.0}]
+    set gds6 [expr {$branch / 20.0}]
+    set up [expr {(1.0 + $gm6 / $gds6) / ($gds4 + $gds1)}]
+    set down [expr {(1.0 + $gm6 / $gds6) / $gds6}]
+    # gds is read between sweep rows, interpolated in log current, so allow 0.05 dB
+    set expected [expr {20.0 * log10($gm1 * $up * $down / ($up + $down))}]
+    expr {abs([dict get $figures gain_db] - $expected) < 0.05}
 } -result 1
 
 cleanupTests

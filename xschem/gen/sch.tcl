@@ -84,3 +84,44 @@ proc sch::write {path} {
     puts $channel [join $lines \n]
     close $channel
 }
+
+# Width or length as xschem carries it, at most three decimals
+proc sch::number {value} {
+    set text [format %.3f $value]
+    if {[string first . $text] >= 0} {
+        set text [string trimright [string trimright $text 0] .]
+    }
+    return $text
+}
+
+# Sizes file of "NAME W L NF" lines, as sizing/sizing.tcl writes it
+proc sch::read_sizes {path} {
+    if {![file exists $path]} {
+        error "sizes file $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set sizes {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4 || ![regexp {^M\d+$} [lindex $fields 0]]} {
+            error "sizes file $path, line $number: '$line' is not NAME W L NF"
+        }
+        lassign $fields name width length count
+        foreach value [list $width $length] {
+            if {![string is double -strict $value] || $value <= 0} {
+                error "sizes file $path, line $number: '$value' is not a positive number"
+            }
+        }
+        if {![string is integer -strict $count] || $count < 1} {
+            error "sizes file $path, line $number: finger count '$count' is not a positive integer"
+        }
+        dict set sizes $name [list $width $length $count]
+    }
+    return $sizes
+}

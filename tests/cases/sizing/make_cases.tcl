@@ -8,12 +8,20 @@ proc write_case {name lines} {
 }
 
 set params {i0 1e-6 gm0 5e-5 qsat 8.0}
-set lines [list " v-sweep id gm gds cgg cjd cgdo idlow gdslow"]
+set header [linsert [device::all_columns] 0 v-sweep]
+set lines [list " [join $header]"]
 for {set k 0} {$k < 24} {incr k} {
     set current [expr {1e-9 * 10 ** ($k / 4.0)}]
     set gm [expr {[device::gm $params [expr {$current / 10.0}]] * 10.0}]
-    lappend lines [format " %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e %.8e" [expr {0.3 + 0.03 * $k}] $current $gm \
-        [expr {$current / 20.0}] 1.0e-13 1.0e-14 2.5e-15 [expr {$current * 0.98}] [expr {$current / 10.0}]]
+    set row [list [expr {0.3 + 0.03 * $k}] $current $gm [expr {$current / 20.0}] 1.0e-13 1.0e-14 2.5e-15]
+    foreach vds $device::drain_voltages {
+        lappend row [expr {$current * 0.98}] [expr {$current * 0.03 / $vds}]
+    }
+    set fields {}
+    foreach value $row {
+        lappend fields [format %.8e $value]
+    }
+    lappend lines " [join $fields]"
 }
 write_case valid_sweep.txt $lines
 
@@ -24,7 +32,7 @@ write_case short_row.txt [lreplace $lines 12 12 [join [lrange [lindex $lines 12]
 write_case text_field.txt [lreplace $lines 7 7 [string map {e-0 x-0} [lindex $lines 7]]]
 
 # gm column dropped
-set dropped [list " v-sweep id gds cgg cjd cgdo idlow gdslow"]
+set dropped [list " [join [lreplace $header 2 2]]"]
 foreach line [lrange $lines 1 end] {
     lappend dropped [join [lreplace [regexp -all -inline {\S+} $line] 2 2]]
 }

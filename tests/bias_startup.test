@@ -1,0 +1,98 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches post bias_startup.tcl]
+
+set cases [file join [file dirname [file normalize [info script]]] cases bias_startup]
+
+# SYNTHETIC SIGNALS
+# Exponential approach to final from initial, starting at start, 1 ns steps to stop
+proc approach {initial final tau start stop} {
+    set time {}
+    set values {}
+    for {set k 0} {$k * 1e-9 <= $stop} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend time $t
+        if {$t < $start} {
+            lappend values $initial
+        } else {
+            lappend values [expr {$final + ($initial - $final) * exp(-($t - $start) / $tau)}]
+        }
+    }
+    return [list $time $values]
+}
+
+test bias_startup-1 {rising current settles to 5% in ln(20) time constants} -body {
+    lassign [approach 0.0 10e-6 0.5e-6 1e-6 8e-6] time values
+    set settle [bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6]
+    expr {abs($settle - 0.5e-6 * log(20.0)) < 2e-9}
+} -result 1
+
+test bias_startup-2 {a current falling from three times its final value needs ln(40) time constants} -body {
+    lassign [approach 30e-6 10e-6 0.5e-6 1e-6 8e-6] time values
+    set settle [bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6]
+    expr {abs($settle - 0.5e-6 * log(40.0)) < 2e-9}
+} -result 1
+
+test bias_startup-3 {the slower of two currents sets the longer time, in either order} -body {
+    lassign [approach 0.0 10e-6 0.2e-6 1e-6 8e-6] time fast
+    lassign [approach 0.0 10e-6 0.6e-6 1e-6 8e-6] time slow
+    set a [bias_startup::settle_time $time $fast 1e-6 0.05 1e-6 1e-6]
+    set b [bias_startup::settle_time $time $slow 1e-6 0.05 1e-6 1e-6]
+    list [expr {$b > 2.9 * $a}] [expr {abs($b - 0.6e-6 * log(20.0)) < 2e-9}]
+} -result {1 1}
+
+test bias_startup-4 {a current already settled before the ramp ends gives zero} -body {
+    lassign [approach 0.0 10e-6 0.1e-6 0.0 4e-6] time values
+    bias_startup::settle_time $time $values 2e-6 0.05 1e-6 1e-6
+} -result 0.0
+
+test bias_startup-5 {a core that never started fails} -body {
+    lassign [approach 0.0 1e-9 0.1e-6 1e-6 4e-6] time values
+    bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6
+} -returnCodes error -match glob -result {*never started*}
+
+test bias_startup-6 {a current still moving at the end fails} -body {
+    lassign [approach 0.0 10e-6 5e-6 1e-6 4e-6] time values
+    bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6
+} -returnCodes error -match glob -result {*outside the band*}
+
+test bias_startup-7 {period means remove a ripple at the clock rate} -body {
+    set time {}
+    set values {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set t [expr {$k * 1e-9}]
+        lappend time $t
+        lappend values [expr {5e-6 + 2e-6 * sin(2.0 * acos(-1) * $t / 100e-9)}]
+    }
+    lassign [bias_startup::period_average $time $values 100e-9] ends means
+    list [llength $ends] [lmap m $means {format %.4g $m}]
+} -result {4 {5e-06 5e-06 5e-06 5e-06}}
+
+test bias_startup-8 {period means of a step} -body {
+    lassign [bias_startup::period_average {0 50e-9 50.001e-9 200e-9} {0 0 1 1} 100e-9] ends means
+    lmap m $means {format %.3f $m}
+} -result {0.500 1.000}
+
+test bias_startup-9 {value at the end of the last gated interval} -body {
+    bias_startup::last_gated {1 2 3 4 5} {0 1 1 0 0}
+} -result 3
+
+test bias_startup-10 {a gate that is never high fails} -body {
+    bias_startup::last_gated {1 2 3} {0 0 0}
+} -returnCodes error -match glob -result {*never high*}
+
+# WHOLE POST ON CASE FILES
+# The case currents rise with a 0.3 us time constant, and the first period whose mean is within 5% ends 1 us after the ramp.
+test bias_startup-11 {figures from a synthetic run} -body {
+    bias_startup::main [file join $cases good]
+} -output "out_cm_v = 0.753\nstartup_us = 1\n"
+
+test bias_startup-12 {an output CM 15 mV off fails} -body {
+    bias_startup::main [file join $cases cm_off]
+} -returnCodes error -match glob -result {*15.0 mV from vcm*} -output {*}
+
+test bias_startup-13 {a missing run fails} -body {
+    bias_startup::main [file join $cases no_such_run]
+} -returnCodes error -match glob -result {*missing*}
+
+cleanupTests

@@ -1,0 +1,73 @@
+source [file join [file dirname [info script]] sch.tcl]
+
+set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
+
+# Replica of an OTA device at its current density and finger width; currents in uA
+proc replica {name current design} {
+    lassign [dict get $::sizes $name] width length count
+    set scaled [expr {$width * $current / $design}]
+    set fingers [expr {max(1, round($scaled / ($width / $count)))}]
+    return [list [sch::number $scaled] [sch::number $length] $fingers]
+}
+
+proc device {type name size drain gate source body note} {
+    lassign $size width length count
+    sch::fet $type $name [expr {420 * $::column}] [expr {260 * $::row}] $width $length $count $drain $gate $source $body $note
+    if {[incr ::column] == 5} {
+        set ::column 0
+        incr ::row
+    }
+}
+
+sch::start
+set y -600
+foreach port {vdd vss vbn vbp vcn vcp vbcm} kind {iopin iopin opin opin opin opin opin} {
+    sch::pin $kind $port -400 $y
+    incr y 40
+}
+set column 0
+set row 0
+set mirror {8 2 2}
+set unit {4 2 1}
+
+# CONSTANT-GM CORE
+device pfet M1 $mirror pc pc vdd vdd "core mirror, 10 uA at tt"
+device pfet M2 $mirror nb pc vdd vdd "core mirror, 10 uA at tt"
+device nfet M3 $unit nb nb vss vss "core diode, unit device"
+device nfet M4 {16 2 4} pc nb nr vss "four units, K = 4 sets gm = 1/R"
+
+# START-UP
+device pfet M5 {0.42 10 1} st vss vdd vdd "weak pull-up, about 1 uA"
+device nfet M6 {1 1 1} st nb vss vss "pulls st low once the core runs"
+device nfet M7 {1 1 1} pc st vss vss "kicks the core mirror on"
+
+# VBN
+device pfet M8 $mirror vbn pc vdd vdd "copy of the core current"
+device nfet M9 [replica M3 10 280] vbn vbn vss vss "M3 density at 10 uA"
+
+# VBP
+device nfet M10 $unit vbp nb vss vss "copy of the core current"
+device pfet M11 [replica M4 10 290] pm vbp vdd vdd "M4 density at 10 uA"
+device pfet M12 [replica M6 10 150] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
+
+# VCP
+device nfet M13 $unit vcp nb vss vss "copy of the core current"
+device pfet M14 [replica M6 10 150] vcp vcp cpt cpt "M6 density, R2 sets the M4 drain drop"
+
+# VCN
+device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
+device nfet M16 [replica M8 10 150] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
+
+# VBCM REPLICA OF ONE OUTPUT BRANCH
+device pfet M17 [replica M4 [expr {290 / 15.0}] 290] rf vbp vdd vdd "M4 at 1/15"
+device pfet M18 [replica M6 [expr {290 / 15.0}] 150] vbcm vcp rf rf "M6 density at the M17 current"
+device nfet M19 [replica M3 [expr {140 / 15.0}] 280] rs vbn vss vss "half tail at 1/15, drain on rs near the tail voltage"
+device nfet M20 [replica M8 [expr {290 / 15.0}] 150] vbcm vcn rs vss "M8 density at the M17 current"
+device nfet M21 [replica M10 10 150] rs vbcm vss vss "M10 at 1/15, its gate is vbcm"
+
+# RESISTORS
+sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"
+sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "sets the M4 drain 0.24 V below vdd at tt, 0.28 V at ss_hot"
+sch::rpoly R3 840 1400 0.35 21 cnr vss vss "sets the M10 drain at 0.22 V at tt, 0.26 V at ss_hot"
+
+sch::write [lindex $argv 0]

@@ -1,0 +1,49 @@
+source [file join [file dirname [info script]] sch.tcl]
+
+set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
+foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11} {
+    if {![dict exists $sizes $name]} {
+        error "sizing/ota_sizes.txt has no $name"
+    }
+}
+foreach {copy original} {M2 M1 M5 M4 M7 M6 M9 M8 M11 M10} {
+    if {[dict get $sizes $copy] ne [dict get $sizes $original]} {
+        error "$copy differs from $original in sizing/ota_sizes.txt"
+    }
+}
+
+proc device {type name x y drain gate source body note} {
+    lassign [dict get $::sizes $name] width length count
+    sch::fet $type $name $x $y [sch::number $width] [sch::number $length] $count $drain $gate $source $body $note
+}
+
+sch::start
+set y -600
+foreach port {vdd vss inp inn outp outn cmc vbn vbp vcn vcp} kind {iopin iopin ipin ipin opin opin ipin ipin ipin ipin ipin} {
+    sch::pin $kind $port -400 $y
+    incr y 40
+}
+
+# PMOS SOURCES AND CASCODES
+device pfet M4 0 0 fp vbp vdd vdd "source 290 uA, L 2 and 2 ID/gm of 0.22 V at ss_hot for output resistance"
+device pfet M5 420 0 fn vbp vdd vdd "matched to M4"
+device pfet M6 0 260 outn vcp fp fp "cascode, body on source so vcp stays above vss at ss_cold"
+device pfet M7 420 260 outp vcp fn fn "matched to M6"
+
+# INPUT PAIR AND TAIL
+device nfet M1 840 260 fp inp tail vss "input pair, widest that keeps 65 deg at ff_cold in the sizing model"
+device nfet M2 1260 260 fn inn tail vss "matched to M1"
+device nfet M3 1050 520 tail vbn vss vss "tail 280 uA, 2 ID/gm of 0.14 V keeps it saturated under the pair at ss_hot"
+
+# NMOS CASCODES AND CMFB SINKS
+device nfet M8 0 520 outn vcn sn vss "cascode, L 2 and 2 ID/gm of 0.15 V so the outputs can reach 0.5 V"
+device nfet M9 420 520 outp vcn sp vss "matched to M8"
+device nfet M10 0 780 sn cmc vss vss "CMFB sink 150 uA, L 2 and 2 ID/gm of 0.15 V"
+device nfet M11 420 780 sp cmc vss vss "matched to M10"
+
+# OUTPUT WIRES
+sch::wire C1 840 780 15f outp vss
+sch::wire C2 1100 780 15f outn vss
+sch::text "output to Cf and the next stage" 840 860
+
+sch::write [lindex $argv 0]

@@ -1,0 +1,75 @@
+# Amplifier core failure notes
+
+The amplifier core is a folded cascode with an NMOS input pair (M1 to M11), a switched-capacitor CMFB that drives the NMOS sinks through cmc, and a constant-gm bias on res_high_po with wide-swing cascode biases and a replica for vbcm. These notes record each failure met while bringing it up, with its cause and the fix or its status.
+
+## Start-up PMOS rejected at the slow corner
+
+The start-up pull-up was first drawn as pfet_01v8 with W = 0.42 um and L = 20 um. At ss the model stops with "Pclm is not positive" for that bin, so the bench never ran. We shortened it to L = 10 um, which gives about 1 uA at every corner and loads without a fatal error.
+
+## Cascode gate below ground at ss_cold
+
+The PMOS threshold at ss and -40 C is about 1.15 V, and with body effect the M6 gate-source voltage reached 1.37 V. At 1.62 V that asked for vcp near -0.05 V. M6 and M7 now have their bodies on their sources, and vcp is made by a drop on R2 plus an M6-density diode. Where vcp would go below a few tens of mV the vcp branch sink runs out of headroom, vcp clips just above vss, and M4 still keeps about 0.23 V.
+
+## Output CM moved by junction leakage in the AC benches
+
+With the cmc and summing-node DC paths at 1 GOhm, junction leakage at 125 C moved the output CM by 19 mV in ota_ac and pulled the summing nodes 46 mV below vcmi in loop and noise (output CM 11 mV off). The CMFB capacitors refresh this charge every cycle in the stage, so it is a bench artifact. The cmc pair is now 10 MOhm and the summing-node pair 100 MOhm. Both stay open at the loop frequencies (corners near 200 kHz and 1 kHz).
+
+## Bias current spikes at the clock edges
+
+In bias_startup the vbcm replica current shows spikes at every clock edge from switch charge in the CMFB, so a sample-by-sample 5% test never settled (10.95 us at tt). Currents are now judged as means over each 100 ns clock period.
+
+## Noise read at nodes with small capacitance
+
+Integrated to 100 GHz, the noise of v(outp, outn) in phase 2 and of v(xp, xn) in phase 1 was dominated by switch resistance against small node capacitances above 1 GHz (3.2e-7 and 6.7e-8 V^2). Neither is sampled charge. The bench now takes, in phase 2, the voltage across the next stage's sampling capacitor (top plate against bottom plate) and, in phase 1, our own top plate against its Cs bottom plate, and scales the phase 1 term by (Ctop/Cf)^2 with both capacitances measured by AC probes.
+
+## Cascode-node pole bounding the input pair in the sizing model
+
+With M8 and M9 at L = 2 um the NMOS cascode node pole fell from about 750 MHz to 200 MHz at ss_hot. The sizing model carried it in the differential loop, so the pair scan shrank the input pair to 10 um and settling missed 35 ns in the model. That node only moves with the common mode, because its pole bends the impedance below the output where CL already sets the output impedance. The model now keeps the folding-node and switch poles in the differential loop and reports the cascode pole apart.
+
+## Gain read low by the output CM sense resistors in ota_ac
+
+The 10 MOhm resistors that sensed the output average for the DC loop loaded each output, and with the new output resistance near 2 MOhm they took 1.4 dB off dc_gain_db at ss_hot (69.5 dB against 71 dB). The average is now formed by two controlled sources and filtered by a 1 MOhm and 1 uF low-pass before the (vbcm - vcm) source, so the outputs carry no resistive load and no leakage path. The loop and noise benches still use the resistor pair.
+
+## Chord gain taken over half the residue swing
+
+`chord_gain_db` used a 0.5 V differential span, so each leg moved only 0.125 V from vcm. At full-scale residue each leg sits 0.25 V from vcm, so the span is now 1.0 V differential. At tt with the old sizes this moved the figure from 71.1 dB to 69.8 dB.
+
+## NMOS cascode left in triode at the bottom of the swing
+
+R3 put the M10 drain at 0.38 V at ss_hot, 1.8 times the sink's overdrive, which left M8 with 0.12 V when an output sat at 0.5 V. R3 is now 21 um long (0.26 V at ss_hot) and R2 24 um (M4 drain 0.28 V below vdd at ss_hot), and the current sources run at 2 ID/gm of 0.22 V (PMOS) and 0.15 V (NMOS) with L = 2 um on M4, M8 and M10. The sizing model computes the chord gain from the gds at each point of the swing, and the schematic then gave chord_gain_db 70.2 dB at ss_hot.
+
+## Tail in triode under the input pair
+
+At ss_hot the tail M3 sat at Vds 0.19 V with Vdsat 0.21 V. The tail is now sized for 2 ID/gm of 0.14 V, and the sizing script rejects any input pair that leaves the tail less than 50 mV above that at any corner. The script's tail voltage comes from the input device's Vgs in the sweep, which has the source on the bulk, so it adds 40 mV for the body effect of M1. At ss_hot the tail now sits at 0.236 V with Vdsat 0.12 V (schematic).
+
+## Output CM off by 12 mV at ff, 1.98 V, 125 C
+
+The vbcm replica drew its half-tail current (M19) from vbcm itself, at about 0.7 V, while the tail M3 sits near 0.2 V. At ff and 125 C, with M3 close to triode, M19 carried 11% more than half of M3's current per unit width, the replica sink was starved by that amount, and vbcm came out 12 to 14 mV below the sink gate voltage the OTA needed. M19 now draws from rs, the replica sink's drain, which sits within 0.1 V of the tail at every corner, and M20 is sized at M8 density for the whole M17 current, so rs tracks the NMOS cascode source. Each replica device also keeps the finger width of the OTA device it copies, since the kit's models are binned by finger width.
+
+## Bias lines slower with the larger OTA gates
+
+The gate area on vbp, vcn and vbcm grew two to three times with the new sizes. bias_startup at ss_cold settles in 3.3 us, where the vcn and vbcm branches (6 uA each) are the last to arrive. This is within the 5 us limit but leaves less margin than before.
+
+## Figures on the schematic
+
+From `signoff sim signoff/jasra.toml ota_ac --corner CORNER` and `signoff sim signoff/jasra.toml bias_startup --corner CORNER`, with `--at temp=125` for the last row:
+
+| corner | dc_gain_db | chord_gain_db | gbw_mhz | out_cm_err_mv (ota_ac) | startup_us | out CM error in bias_startup (mV) |
+|---|---|---|---|---|---|---|
+| tt | 73.7 | 73.4 | 111 | -0.6 | 1.4 | -0.5 |
+| ss_hot | 71.2 | 70.2 | 96 | -0.8 | 1.8 | -0.8 |
+| ss_cold | 71.4 | 71.1 | 88 | -1.6 | 3.3 | -1.8 |
+| ff_cold | 74.4 | 74.2 | 129 | -0.2 | 1.6 | 0.3 |
+| ff_cold at 125 C | 73.6 | 71.3 | 139 | 1.2 | 0.8 | 2.1 |
+
+ff_cold at 1.62 V gives 71.7 dB, a chord of 71.4 dB and -0.3 mV of CM error in ota_ac.
+
+## Open problems
+
+| case | figure | cause | status |
+|---|---|---|---|
+| dc_gain and chord gain at ss_hot | dc_gain_db 71.2 dB, chord_gain_db 70.2 dB (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ss_hot`) | M4, M8, M10 at L = 2 um, lower 2 ID/gm targets, R2 and R3 reset | closed |
+| output CM at ff, 1.98 V, 125 C | out_cm_err_mv 1.2 mV (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ff_cold --at temp=125`), 2.1 mV in bias_startup at the same point | vbcm replica half tail drew from vbcm at 0.7 V | closed in ota_ac and bias_startup; loop at the same point gives out_cm_v 0.7511 V (`signoff sim signoff/jasra.toml loop --corner ff_cold --at temp=125`), noise not rerun |
+| loop at ss_cold | dm_pm_deg 5.6 deg | the mdac flip switch is bootstrapped, and its boosted gate has no DC definition, so the operating point leaves it at 1.39 V and nearly off | open, needs a switch whose on state is defined at DC or a bench that sets the boost charge |
+| noise at 125 C | 1.17e-7 to 1.30e-7 V^2 against 7.9e-8 | sampled term 7.9e-8 to 9.8e-8, about twice kT Ctop/Cf^2, with Ctop 1.67 to 2.17 pF | open, estimate method and mdac parasitics to be checked; the sizing model's amplify term rose with the noise factor (3.4 to 3.8, 6.6e-8 to 7.0e-8 V^2 at ff_hot, model) |
+| vbp, vcn, vbcm settling after power-up | startup_us 3.3 at ss_cold against 5 (schematic, `signoff sim signoff/jasra.toml bias_startup --corner ss_cold`) | larger OTA gates on 6 uA bias branches | met, margin reduced |
