@@ -1,0 +1,21 @@
+# Stage notes
+
+The stage (spice/jasra.spice) wires the leaf cells as the architecture draws them: phasegen from the bench clock, the bias generator, the sub-converter and decoder on the stage inputs, and the mdac, OTA and CMFB. The OTA's inp is xn and its inn is xp, so the half that samples vinp flips its Cf to voutp. Two benches run the whole stage, both through 500 Ohm per input leg with a second mdac on the swapped phases as the next-stage load.
+
+| bench | clock | conversions | figures |
+|---|---|---|---|
+| stage_function | 100 ns, 50 % | warm-up, then -0.45, -0.19, -0.06, +0.06, +0.19, +0.45 V | residue_err_mv, power_mw, amplify_window_ns, code_errors, out_cm_error_mv |
+| stage_settle | 50 ns sample, 90 ns amplify | warm-up, +0.5, -0.5, +0.1, -0.1 V | settle_ns, settle_ok, step_v, gain_error_pct, out_cm_error_mv |
+
+The residue is read when p2e falls, which is when the next stage samples it. The settling time runs from p2 rising until the differential output last leaves a band of 1 V/5120 around its value 0.5 ns before p2e falls. The gain error is the larger of two pairs: the full-scale pair compares its residue difference with 1 V, and the D = 0 pair compares with 0.4 V, which is the pair that sees a Cs/Cf ratio error.
+
+## Failures met
+
+- **CMFB start.** cmc has no DC path, so the operating point leaves it wherever gmin puts it and the first conversions spend themselves on the common mode. Each stage bench now runs an operating point, reads vbcm, and restarts the transient with `.ic` on cmc at that value (cmc at vbcm with the outputs at vcm is the settled charge of the sense caps). The clock starts high, so the operating point is taken in phase 1 with the outputs held at vcm.
+- **Guards that voided runs.** The first post scripts stopped with an error when the output common mode or a code was wrong. A run that stops gives no figure, so a planted fault that upsets the common mode was reported as a failed run rather than a failed row. The guards are now figures (out_cm_error_mv, code_errors, amplify_window_ns, step_v) held by rows of the project's own configuration.
+- **Load preset through a plain switch.** The next-stage load was preset through its selp switches alone, with the sign carried by the bench references. Its vrefn-side reference switches are plain NMOS devices meant for 0.5 V, and at ss, 1.62 V and -40 C they could not pass the 1.2 V preset, so the step was 0.96 V. The bench now keeps the load's vrefp port high and its vrefn port low and picks selp or seln by the sign of the preset, as the next stage's own decoder would (step 1.07 V at ss_cold, `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`, schematic).
+
+## Open
+
+- **Output common mode.** The switched-capacitor CMFB holds cmc - outcm at vbcm - vcm, so the output common mode is off by exactly the error of the vbcm replica. At the real clock it was 2.4 mV at tt, 9.8 mV at ff_cold, 11.9 mV at ss_hot and 75.9 mV at ss_cold (`signoff sim signoff/jasra.toml stage_function --corner C`, schematic, before the replica rework).
+- **Slow common-mode loop.** The sense caps (about 70 fF) are small against the gate capacitance of the NMOS sinks on cmc, so a common-mode disturbance of the step decays with about 35 ns. At tt the differential output overshoots the band by about 1 mV while the common mode recovers, and settle_ns is 44.3 ns where the differential loop alone settles in about 25 ns.
