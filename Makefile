@@ -8,7 +8,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sizing stage test check signoff pending block-checks yield200 clean
+.PHONY: all netlists schematics sizing stage test check signoff pending run-times block-checks yield200 clean
 
 all: netlists stage
 
@@ -44,6 +44,18 @@ pending:
 	@cat signoff/pending
 
 check: test pending signoff
+
+# wall time of each bench's runs in the last whole sign-off run; every run is one ngspice thread
+RUNS := build/signoff/jasra/spec
+run-times:
+	@echo "== bench run times in $(RUNS) (wall seconds, first to last file of each run)"
+	@ls -d $(RUNS)/*/ > /dev/null 2>&1 || { echo "no bench runs in $(RUNS)"; exit 1; }
+	@for folder in $(RUNS)/*/; do \
+	  find $$folder -mindepth 2 -type f -printf '%h %T@\n' | awk -v bench=$$(basename $$folder) \
+	    '{ if (!($$1 in first) || $$2 < first[$$1]) first[$$1] = $$2; if ($$2 > last[$$1]) last[$$1] = $$2 } \
+	     END { for (run in first) { total += last[run] - first[run]; count++ } \
+	           printf "%-18s %3d runs %8.0f s in all %6.1f s a run\n", bench, count, total, total / count }'; \
+	done
 
 # block decks at the corners and the crossings, outside CI; results in build/checks
 block-checks: netlists

@@ -33,7 +33,7 @@ cloadp outp 0 2.2p
 cloadn outn 0 2.2p
 
 * CMFB CAPS AT THEIR SETTLED CHARGE
-.ic v(outp)=0.75 v(outn)=0.75 v(cmc)=0.70 v(xcmfb.ap)=0.75 v(xcmfb.an)=0.75 v(xcmfb.bp)=0.70 v(xcmfb.bn)=0.70
+.ic v(outp)=0.75 v(outn)=0.75 v(cmc)=0.70
 
 .control
 set wr_singlescale

@@ -41,10 +41,11 @@ rloutp vcm loutp 2k
 rloutn vcm loutn 2k
 
 * CMFB START
-* cmc has no DC path, so the sense caps start at their settled charge: cmc at vbcm with the outputs at vcm.
+* The sense caps start at their settled charge, cmc at vbcm with the outputs at vcm. The operating point
+* leaves the bootstrapped output reset without its gate charge, so the outputs are set too.
 * The control block reads vbcm from an operating point and restarts with it.
 .param cmc_start=0.7
-.ic v(xstage.cmc)={cmc_start}
+.ic v(xstage.cmc)={cmc_start} v(voutp)={level_cm} v(voutn)={level_cm}
 
 .save v(xstage.vbcm) v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd) i(vdd)
 

@@ -8,7 +8,7 @@
 .param tsample=50n tamplify=90n tperiod={tsample+tamplify}
 .param level_cm=0.75 level_cmi=0.95 half_ref=0.25
 * Next-stage caps are preset beyond full scale, opposite to the coming residue, so the output travels over 1 V
-.param preset=0.45
+.param preset=0.55
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -51,10 +51,11 @@ rloutp loutp_source loutp 2k
 rloutn loutn_source loutn 2k
 
 * CMFB START
-* cmc has no DC path, so the sense caps start at their settled charge: cmc at vbcm with the outputs at vcm.
+* The sense caps start at their settled charge, cmc at vbcm with the outputs at vcm. The operating point
+* leaves the bootstrapped output reset without its gate charge, so the outputs are set too.
 * The control block reads vbcm from an operating point and restarts with it.
 .param cmc_start=0.7
-.ic v(xstage.cmc)={cmc_start}
+.ic v(xstage.cmc)={cmc_start} v(voutp)={level_cm} v(voutn)={level_cm}
 
 .save v(xstage.vbcm) v(voutp) v(voutn) v(p2) v(p2e) v(dhi) v(dlo) v(sinp) v(sinn) v(vrefp) v(vrefn) v(vcm) v(vdd)
 

@@ -1,10 +1,11 @@
 Design review of the stage plan
 ===============================
 
-The plan was read by reviewers who had only the requirements and the plan, one for each kind of
-failure (ordinary operation, limits and mode changes, budgets) and one with no set focus. They
-worked concrete cases by hand with the kit's model figures. A second reading of the plan added
-cases R1 to R4. Each row gives the failing case, its severity, the fix taken and what covers it.
+The plan was read against the requirements alone, once for each kind of failure (ordinary
+operation, limits and mode changes, budgets) and once with no set focus, and each case was worked
+by hand with the kit's model figures. A second reading of the plan added cases R1 to R4. Each row
+gives the failing case, its severity, the fix taken and what covers it. Rows of the project's own
+configuration are named by their row name.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +54,9 @@ cases R1 to R4. Each row gives the failing case, its severity, the fix taken and
      - Whole-stage transients had no defined start: cmc has no DC path, the operating point
        fails silently, and the CM error decays only 0.8 per period.
      - medium
-     - Every transient bench starts the CMFB caps at their settled charge by .ic, prints the
-       output CM, and fails when it is more than 10 mV from vcm.
-     - CM check in stage_settle, stage_function and bias_startup
+     - Every transient bench starts the CMFB caps at their settled charge by .ic and prints
+       the output CM error, which a row holds to 10 mV.
+     - rows settle_cm, function_cm and startup_cm
    * - DR7
      - AC benches left the CM loop open at DC, so a 0.5 mV error in cmc drove the outputs
        into triode.
@@ -81,9 +82,9 @@ cases R1 to R4. Each row gives the failing case, its severity, the fix taken and
        the output about 0.27 V from vcm, so the amplifier moves about 0.77 V and a 0.8 V bar
        hides about 3 ns of slewing at ss_cold.
      - high
-     - The next-stage caps are preset to 0.9 V differential of the opposite sign, and the
-       bench fails when step_v is under 1.0 V.
-     - stage_settle (step_v check and its test)
+     - The next-stage caps are preset to 1.1 V differential of the opposite sign, and a row
+       holds step_v to at least 1.0 V.
+     - row settle_step at every corner
    * - R2
      - The gain error read from the ±0.5 V pair cannot see a Cs/Cf ratio error, since
        vin - D*vref is zero there; a 1% ratio error gave 0.5% gain error and passed.
@@ -96,12 +97,12 @@ cases R1 to R4. Each row gives the failing case, its severity, the fix taken and
        non-overlap at ss_cold the next stage samples 42 ns after p2 rises.
      - medium
      - stage_function measures p2 rising to p2e falling at the real clock in every
-       conversion and fails under 45 ns; it prints amplify_window_ns.
-     - stage_function at every corner
+       conversion and prints the shortest as amplify_window_ns.
+     - row amplify_window at every corner
    * - R4
      - Ladder taps one segment too far out put the thresholds at ±250 mV, and the function
        row still passed because it uses the stage's own decision.
      - medium
-     - stage_function converts inputs 65 mV either side of each nominal threshold and fails
-       when the code differs from the one expected.
-     - stage_function at every corner
+     - stage_function converts inputs 65 mV either side of each nominal threshold and counts
+       the conversions whose code differs from the one expected.
+     - row function_codes at every corner

@@ -100,7 +100,8 @@ proc ota::device_point {fit sweep width current vds} {
         gds [expr {[device::gds_at $sweep $density $vds] * $width}]]
 }
 
-# Branch currents at a corner from the tt currents and the tail and source factors of the bias
+# Branch currents at a corner from the tt currents and the tail and source factors of the bias.
+# The fixed sink M10 shares vbn with the tail, so it follows the tail factor, and the CMFB sink M12 takes the rest.
 proc ota::branch_currents {corner currents} {
     set tail [dict get $corner tail]
     set source [dict get $corner source]
@@ -109,8 +110,14 @@ proc ota::branch_currents {corner currents} {
     if {$branch <= 0.0} {
         error "the PMOS sources leave no current for the output branches"
     }
+    set fixed [expr {[dict get $currents M10] * $tail}]
+    set rest [expr {$branch - $fixed}]
+    if {$rest <= 0.0} {
+        error [format "the fixed sink takes %.1f uA of the %.1f uA branch, leaving no current for the CMFB sink" \
+            [expr {$fixed * 1e6}] [expr {$branch * 1e6}]]
+    }
     return [dict create M1 $input M3 [expr {[dict get $currents M3] * $tail}] \
-        M4 [expr {[dict get $currents M4] * $source}] M6 $branch M8 $branch M10 $branch]
+        M4 [expr {[dict get $currents M4] * $source}] M6 $branch M8 $branch M10 $fixed M12 $rest]
 }
 
 # The tail sits one input Vgs below vcmi; the sweep has the source on the bulk, so body effect is left out
@@ -140,7 +147,8 @@ proc ota::output_gain {sizes corner points fold sink output} {
         set density [expr {[dict get $points $name current] / $width}]
         dict set gds $name [expr {[device::gds_at [dict get $corner sweeps $type $length] $density $vds] * $width}]
     }
-    set down [expr {(1.0 + [dict get $points M8 gm] / [dict get $gds M8]) / [dict get $points M10 gds]}]
+    set down [expr {(1.0 + [dict get $points M8 gm] / [dict get $gds M8]) \
+        / ([dict get $points M10 gds] + [dict get $points M12 gds])}]
     set up [expr {(1.0 + [dict get $points M6 gm] / [dict get $gds M6]) \
         / ([dict get $points M4 gds] + [dict get $points M1 gds])}]
     return [expr {[dict get $points M1 gm] * $up * $down / ($up + $down)}]
@@ -170,9 +178,10 @@ proc ota::evaluate {sizes corner currents} {
     set vdd [dict get $corner vdd]
     set fold [expr {$vdd - [dict get $corner source_drop]}]
     set drains [dict create M1 [expr {$fold - $tail_v}] M3 $tail_v M4 [dict get $corner source_drop] \
-        M6 [expr {$fold - $vcm}] M8 [expr {$vcm - [dict get $corner sink_drop]}] M10 [dict get $corner sink_drop]]
+        M6 [expr {$fold - $vcm}] M8 [expr {$vcm - [dict get $corner sink_drop]}] M10 [dict get $corner sink_drop] \
+        M12 [dict get $corner sink_drop]]
     set points {}
-    foreach name {M1 M3 M4 M6 M8 M10} {
+    foreach name {M1 M3 M4 M6 M8 M10 M12} {
         lassign [dict get $sizes $name] type width length
         dict set points $name [device_point [dict get $corner fits $type $length] \
             [dict get $corner sweeps $type $length] $width [dict get $branch $name] [dict get $drains $name]]
@@ -192,7 +201,8 @@ proc ota::evaluate {sizes corner currents} {
     set folding [expr {[dict get $points M6 gm] / ([dict get $points M6 cgg] + [dict get $points M6 cj] \
         + [dict get $points M4 cj] + [dict get $points M4 cgdo] + [dict get $input cj] + [dict get $input cgdo])}]
     set cascode [expr {[dict get $points M8 gm] / ([dict get $points M8 cgg] + [dict get $points M8 cj] \
-        + [dict get $points M10 cj] + [dict get $points M10 cgdo])}]
+        + [dict get $points M10 cj] + [dict get $points M10 cgdo] + [dict get $points M12 cj] \
+        + [dict get $points M12 cgdo])}]
     set switch [expr {1.0 / ($switch_resistance * $switch_load)}]
     set poles [list $folding $switch]
     set omega_nd [expr {1.0 / (1.0 / $folding + 1.0 / $switch)}]
@@ -208,7 +218,8 @@ proc ota::evaluate {sizes corner currents} {
     set kt [expr {$boltzmann * ([dict get $corner temp] + 273.15)}]
     set sampled [expr {2.0 * $kt * (2.0 * $unit + [dict get $parasitic $cap]) / ($unit * $unit)}]
     set factor [expr {1.0 + ([dict get $points M4 gamma] * [dict get $points M4 gm] \
-        + [dict get $points M10 gamma] * [dict get $points M10 gm]) / ([dict get $input gamma] * $gm)}]
+        + [dict get $points M10 gamma] * [dict get $points M10 gm] \
+        + [dict get $points M12 gamma] * [dict get $points M12 gm]) / ([dict get $input gamma] * $gm)}]
     set amplify [expr {2.0 * $kt * [dict get $input gamma] * $factor / ($beta * $load)}]
 
     # Gain, every gds at its own drain voltage; the chord gain is the harmonic mean over the swing
@@ -249,6 +260,7 @@ proc ota::evaluate {sizes corner currents} {
         gm_gds [dict map {name point} $points {expr {round([dict get $point gm] / [dict get $point gds])}}] \
         tail_v $tail_v \
         tail_margin_v [expr {$tail_v - [dict get $points M3 vdsat]}] \
-        headroom_n_v [expr {[dict get $points M8 vdsat] + [dict get $points M10 vdsat] + 0.05}] \
+        headroom_n_v [expr {[dict get $points M8 vdsat] \
+            + max([dict get $points M10 vdsat], [dict get $points M12 vdsat]) + 0.05}] \
         headroom_p_v [expr {[dict get $points M4 vdsat] + [dict get $points M6 vdsat] + 0.05}]]
 }

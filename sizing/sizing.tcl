@@ -19,14 +19,21 @@ namespace eval sizing {
     variable corner_fields {model temp vdd cap tail source source_drop sink_drop}
 
     # Currents at tt, A
-    variable currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 150e-6}
+    variable currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6}
+    variable fixed_sink 100e-6         ;# A at tt in M10, rounded to whole M3 fingers
 
-    variable lengths {M1 0.5 M3 1 M4 2 M6 1 M8 2 M10 2}
-    variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M10 nfet}
+    variable lengths {M1 0.5 M3 1 M4 2 M6 1 M8 2 M12 1}
+    variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M12 nfet}
 
     # 2 ID/gm targets at ss_hot, V; the stacks keep their gain out to 0.25 V either side of vcm
-    variable vdsat_targets {M3 0.14 M4 0.22 M6 0.22 M8 0.15 M10 0.15}
+    variable vdsat_targets {M3 0.14 M4 0.22 M6 0.22 M8 0.15}
     variable finger_max 8.0            ;# um
+
+    # The CMFB sink M12 gets a fixed small gate so that its Cgg (150 to 165 fF in the model) stays below the
+    # 210 fF sense cap that drives cmc. The rest of the branch then sets its 2 ID/gm, which the headroom check covers.
+    variable cmfb_width 30.0           ;# um
+    variable cmfb_finger 2.0           ;# um
+
     variable margin_min 65.0           ;# deg at ff_cold
     variable noise_max 7.9e-8          ;# V^2 at ff, cap low, 125 C
     variable settle_max 35.0           ;# ns at ss_hot and ss_cold
@@ -76,8 +83,10 @@ proc sizing::load_corners {} {
 # SIZES
 
 # Rounds a width up to whole 0.05 um fingers of at most finger_max
-proc sizing::fingers {width {even 0}} {
-    variable finger_max
+proc sizing::fingers {width {even 0} {finger_max {}}} {
+    if {$finger_max eq ""} {
+        set finger_max $sizing::finger_max
+    }
     set count [expr {max(1, int(ceil($width / $finger_max)))}]
     if {$even && $count % 2} {
         incr count
@@ -86,13 +95,44 @@ proc sizing::fingers {width {even 0}} {
     return [list [format %.2f [expr {$finger * $count}]] $count]
 }
 
+# tt currents for the model, with the fixed sink's share of the tail taken from its fingers
+proc sizing::model_currents {sizes} {
+    variable currents
+    set tail [lindex [dict get $sizes M3] 3]
+    set copy [lindex [dict get $sizes M10] 3]
+    return [dict replace $currents M10 [expr {[dict get $currents M3] * $copy / $tail}]]
+}
+
+# The fixed sink is a copy of the tail on vbn, in whole tail fingers nearest its tt current
+proc sizing::size_fixed_sink {sizes} {
+    variable currents
+    variable fixed_sink
+    lassign [dict get $sizes M3] type width length count
+    set copy [expr {max(1, round($fixed_sink / [dict get $currents M3] * $count))}]
+    return [list $type [format %.2f [expr {$width / $count * $copy}]] $length $copy]
+}
+
+# Every corner must leave current for the CMFB sink once the fixed sink takes its share
+proc sizing::check_split {sizes fits} {
+    set currents [model_currents $sizes]
+    dict for {name corner} $fits {
+        if {[catch {ota::branch_currents $corner $currents} message]} {
+            error "at $name: $message"
+        }
+    }
+}
+
 proc sizing::size_sources {corner} {
     variable currents
     variable lengths
     variable types
     variable vdsat_targets
+    variable cmfb_width
+    variable cmfb_finger
     set sizes {}
-    set branch [ota::branch_currents $corner $currents]
+
+    # The sinks are not sized from their currents, so the fixed sink's share is left out here
+    set branch [ota::branch_currents $corner [dict replace $currents M10 0.0]]
     dict for {name target} $vdsat_targets {
         set type [dict get $types $name]
         set length [dict get $lengths $name]
@@ -102,6 +142,9 @@ proc sizing::size_sources {corner} {
         lassign [fingers [expr {$current / $density}]] width count
         dict set sizes $name [list $type $width $length $count]
     }
+    dict set sizes M10 [size_fixed_sink $sizes]
+    lassign [fingers $cmfb_width 0 $cmfb_finger] width count
+    dict set sizes M12 [list [dict get $types M12] $width [dict get $lengths M12] $count]
     return $sizes
 }
 
@@ -109,10 +152,10 @@ proc sizing::size_sources {corner} {
 # Take the widest pair within 0.3 ns of the best worst-case settling among those that keep the margin,
 # since gm1 sets the gain once the output resistance is fixed.
 proc sizing::size_input {sizes fits} {
-    variable currents
     variable lengths
     variable margin_min
     variable tail_margin_min
+    set currents [model_currents $sizes]
     set results {}
     for {set width 4.0} {$width <= 120.0} {set width [expr {$width * 1.05}]} {
         lassign [fingers $width 1] rounded count
@@ -147,6 +190,7 @@ proc sizing::size_input {sizes fits} {
 proc sizing::size {fits} {
     variable lengths
     set sizes [size_sources [dict get $fits ss_hot]]
+    check_split $sizes $fits
     lassign [size_input $sizes $fits] width count
     dict set sizes M1 [list nfet $width [dict get $lengths M1] $count]
     return $sizes
@@ -157,7 +201,7 @@ proc sizing::size {fits} {
 # Pairs share their half's size
 proc sizing::device_lines {sizes} {
     set lines {}
-    foreach {name source} {M1 M1 M2 M1 M3 M3 M4 M4 M5 M4 M6 M6 M7 M6 M8 M8 M9 M8 M10 M10 M11 M10} {
+    foreach {name source} {M1 M1 M2 M1 M3 M3 M4 M4 M5 M4 M6 M6 M7 M6 M8 M8 M9 M8 M10 M10 M11 M10 M12 M12 M13 M12} {
         lassign [dict get $sizes $source] type width length count
         lappend lines [format "%-4s %7s %5s %3d" $name $width $length $count]
     }
@@ -165,7 +209,7 @@ proc sizing::device_lines {sizes} {
 }
 
 proc sizing::write_sizes {path sizes fits} {
-    variable currents
+    set currents [model_currents $sizes]
     set lines [list "# Generated by sizing/sizing.tcl; regenerate with: tclsh sizing/sizing.tcl"]
     lappend lines "# NAME W L NF (um)"
     lappend lines {*}[device_lines $sizes]
@@ -174,7 +218,10 @@ proc sizing::write_sizes {path sizes fits} {
     lappend lines "# corner   settle_ns slew_ns tau_ns tau_env_ns  r    pm_deg gm_ms noise_v2 gain_db chord_db tail_v"
     foreach name [dict keys $fits] {
         set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
-        set noise [expr {[dict get $fits $name temp] == 125 ? [format %.2e [dict get $figures noise_v2]] : "-"}]
+        set noise -
+        if {[dict get $fits $name temp] == 125} {
+            set noise [format %.2e [dict get $figures noise_v2]]
+        }
         lappend lines [format "# %-8s %9.1f %7.1f %6.2f %10.2f %5.2f %6.1f %5.2f %8s %7.1f %8.1f %6.3f" $name \
             [dict get $figures settle_ns] [dict get $figures slewing_ns] [dict get $figures tau_ns] \
             [dict get $figures tau_env_ns] [dict get $figures r] [dict get $figures pm_deg] \
@@ -191,13 +238,14 @@ proc sizing::write_sizes {path sizes fits} {
 
 # Targets the sizes must meet in the model
 proc sizing::check {sizes fits} {
-    variable currents
     variable margin_min
     variable noise_max
     variable settle_max
     variable gain_min
     variable chord_min
     variable tail_margin_min
+    check_split $sizes $fits
+    set currents [model_currents $sizes]
     set misses {}
     set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
     if {[dict get $hot headroom_n_v] > 0.5} {
@@ -241,7 +289,7 @@ proc sizing::check {sizes fits} {
 }
 
 proc sizing::report {sizes fits} {
-    variable currents
+    set currents [model_currents $sizes]
     foreach name [dict keys $fits] {
         puts "== $name"
         dict for {key value} [ota::evaluate $sizes [dict get $fits $name] $currents] {

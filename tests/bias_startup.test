@@ -46,15 +46,15 @@ test bias_startup-4 {a current already settled before the ramp ends gives zero} 
     bias_startup::settle_time $time $values 2e-6 0.05 1e-6 1e-6
 } -result 0.0
 
-test bias_startup-5 {a core that never started fails} -body {
+test bias_startup-5 {a core that never started gets the whole run after the ramp} -body {
     lassign [approach 0.0 1e-9 0.1e-6 1e-6 4e-6] time values
-    bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6
-} -returnCodes error -match glob -result {*never started*}
+    format %.3g [bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6]
+} -result 3e-06 -errorOutput "*never started*" -match glob
 
-test bias_startup-6 {a current still moving at the end fails} -body {
-    lassign [approach 0.0 10e-6 5e-6 1e-6 4e-6] time values
-    bias_startup::settle_time $time $values 1e-6 0.05 1e-6 1e-6
-} -returnCodes error -match glob -result {*outside the band*}
+test bias_startup-6 {a current still moving at the end gets the whole run after the ramp} -body {
+    lassign [approach 0.0 10e-6 5e-6 1.5e-6 4e-6] time values
+    format %.3g [bias_startup::settle_time $time $values 1.5e-6 0.05 1e-6 1e-6]
+} -result 2.5e-06 -errorOutput "*outside the band*" -match glob
 
 test bias_startup-7 {period means remove a ripple at the clock rate} -body {
     set time {}
@@ -85,11 +85,11 @@ test bias_startup-10 {a gate that is never high fails} -body {
 # The case currents rise with a 0.3 us time constant, and the first period whose mean is within 5% ends 1 us after the ramp.
 test bias_startup-11 {figures from a synthetic run} -body {
     bias_startup::main [file join $cases good]
-} -output "out_cm_v = 0.753\nstartup_us = 1\n"
+} -output "startup_us = 1\nout_cm_v = 0.753\nout_cm_error_mv = 3\n"
 
-test bias_startup-12 {an output CM 15 mV off fails} -body {
+test bias_startup-12 {an output CM 15 mV high is reported as 15 mV} -body {
     bias_startup::main [file join $cases cm_off]
-} -returnCodes error -match glob -result {*15.0 mV from vcm*} -output {*}
+} -output "*out_cm_v = 0.765\nout_cm_error_mv = 15\n" -match glob
 
 test bias_startup-13 {a missing run fails} -body {
     bias_startup::main [file join $cases no_such_run]

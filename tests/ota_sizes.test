@@ -77,6 +77,27 @@ proc compare_sizes {sizes devices} {
     return $differences
 }
 
+# The fixed sink must keep the tail's length and finger width
+proc tail_copy_differences {sizes} {
+    foreach name {M3 M10} {
+        if {![dict exists $sizes $name]} {
+            error "sizes have no $name"
+        }
+    }
+    lassign [dict get $sizes M3] width length count
+    lassign [dict get $sizes M10] copy_width copy_length copy_count
+    set differences {}
+    if {abs($copy_length - $length) > 1e-6} {
+        lappend differences "M10 has L=$copy_length, the tail L=$length"
+    }
+    set finger [expr {$width / $count}]
+    set copy_finger [expr {$copy_width / $copy_count}]
+    if {abs($copy_finger - $finger) > 1e-6} {
+        lappend differences [format "M10 has %.3f um fingers, the tail %.3f um" $copy_finger $finger]
+    }
+    return $differences
+}
+
 # PARSERS
 
 test parse-1 {netlist devices come with continuation lines joined} -body {
@@ -107,12 +128,24 @@ test parse-7 {a missing netlist fails} -body {
     read_netlist [file join $cases no_such_netlist.spice]
 } -returnCodes error -match glob -result {netlist * is missing}
 
+test copy-1 {a fixed sink off the tail's length and finger width is reported} -body {
+    tail_copy_differences [read_sizes [file join $cases sizes_split_wrong.txt]]
+} -result {{M10 has L=2, the tail L=1} {M10 has 8.000 um fingers, the tail 7.950 um}}
+
+test copy-2 {sizes without the tail fail} -body {
+    tail_copy_differences [read_sizes [file join $cases sizes_sample.txt]]
+} -returnCodes error -result {sizes have no M3}
+
 # SCHEMATIC
 
 test schematic-1 {the OTA schematic carries every size of sizing/ota_sizes.txt} -body {
     set sizes [read_sizes [file join $root sizing ota_sizes.txt]]
     set devices [read_netlist [file join $root build xschem ota.spice]]
     list [lsort [dict keys $sizes]] [compare_sizes $sizes $devices]
-} -result {{M1 M10 M11 M2 M3 M4 M5 M6 M7 M8 M9} {}}
+} -result {{M1 M10 M11 M12 M13 M2 M3 M4 M5 M6 M7 M8 M9} {}}
+
+test schematic-2 {the emitted fixed sink is a copy of the tail} -body {
+    tail_copy_differences [read_sizes [file join $root sizing ota_sizes.txt]]
+} -result {}
 
 cleanupTests

@@ -2,8 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. sizing device.tcl]
-source [file join $here .. sizing ota.tcl]
+source [file join $here .. sizing sizing.tcl]
 set cases [file join $here cases sizing]
 
 proc near {value expected tolerance} {
@@ -207,10 +206,12 @@ proc synthetic_corner {{twin_gds {}}} {
     return $corner
 }
 
+# At tail 0.5 and source 0.5 the 75 uA branch splits into 50 uA in M10 and 25 uA in M12
 set synthetic_sizes {
-    M1 {nfet 20 0.5 4} M3 {nfet 40 1 4} M4 {pfet 80 1 8} M6 {pfet 40 1 4} M8 {nfet 40 1 4} M10 {nfet 40 2 4}
+    M1 {nfet 20 0.5 4} M3 {nfet 40 1 4} M4 {pfet 80 1 8} M6 {pfet 40 1 4} M8 {nfet 40 1 4}
+    M10 {nfet 20 1 2} M12 {nfet 5 1 5}
 }
-set synthetic_currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 150e-6}
+set synthetic_currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6 M10 100e-6}
 
 test corner-1 {slewing runs on the whole tail current at the corner scale} -body {
     set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
@@ -238,15 +239,20 @@ test corner-3 {the sampled noise term at 125 C with cap high} -body {
 test corner-4 {output branches take what the sources leave after the input pair} -body {
     set branch [ota::branch_currents [dict create tail 0.5 source 0.8] $synthetic_currents]
     set results {}
-    foreach {name expected} {M1 70e-6 M3 140e-6 M4 232e-6 M6 162e-6 M8 162e-6 M10 162e-6} {
+    foreach {name expected} {M1 70e-6 M3 140e-6 M4 232e-6 M6 162e-6 M8 162e-6 M10 50e-6 M12 112e-6} {
         lappend results [near [dict get $branch $name] $expected 1e-9]
     }
     set results
-} -result {1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1}
 
 test corner-5 {sources that leave nothing for the output branches fail} -body {
     ota::branch_currents [dict create tail 1.0 source 0.4] $synthetic_currents
 } -returnCodes error -match glob -result {*no current for the output branches}
+
+test corner-10 {a fixed sink that takes the whole branch fails} -body {
+    # 92 uA of branch against 100 uA in the fixed sink
+    ota::branch_currents [dict create tail 1.0 source 0.8] $synthetic_currents
+} -returnCodes error -result {the fixed sink takes 100.0 uA of the 92.0 uA branch, leaving no current for the CMFB sink}
 
 test corner-6 {the tail sits one input Vgs and the body shift below vcmi} -body {
     set corner [synthetic_corner]
@@ -279,5 +285,76 @@ test corner-9 {the gain follows gm1 times the two output resistances in parallel
     set expected [expr {20.0 * log10($gm1 * $up * $down / ($up + $down))}]
     expr {abs([dict get $figures gain_db] - $expected) < 0.05}
 } -result 1
+
+test corner-11 {the cascode node carries the junctions and overlaps of both sinks} -body {
+    # per um: Cgg 2 fF, junction 1 fF, overlap 0.25 fF; M8 is 40 um, M10 20 um, M12 5 um
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    set gm8 [expr {[device::gm $known [expr {75e-6 / 40.0}]] * 40.0}]
+    set cap [expr {40.0 * 3e-15 + 20.0 * 1.25e-15 + 5.0 * 1.25e-15}]
+    near [dict get $figures cascode_mhz] [expr {$gm8 / $cap / (2e6 * acos(-1))}] 1e-6
+} -result 1
+
+test corner-12 {the noise factor counts both sinks} -body {
+    set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
+    set terms {}
+    foreach {current width} {70e-6 20.0 145e-6 80.0 50e-6 20.0 25e-6 5.0} {
+        set density [expr {$current / $width}]
+        lappend terms [expr {[device::gamma $known $density] * [device::gm $known $density] * $width}]
+    }
+    lassign $terms input source fixed cmfb
+    near [dict get $figures noise_factor] [expr {1.0 + ($source + $fixed + $cmfb) / $input}] 1e-9
+} -result 1
+
+test corner-13 {the NMOS headroom takes the larger 2 ID/gm of the two sinks} -body {
+    set results {}
+    foreach cmfb {{nfet 5 1 5} {nfet 200 1 20}} current {25e-6 50e-6} width {5.0 20.0} {
+        set sizes [dict replace $synthetic_sizes M12 $cmfb]
+        set figures [ota::evaluate $sizes [synthetic_corner] $synthetic_currents]
+        set cascode [expr {2.0 / [device::gm_over_id $known [expr {75e-6 / 40.0}]]}]
+        set sink [expr {2.0 / [device::gm_over_id $known [expr {$current / $width}]]}]
+        lappend results [near [dict get $figures headroom_n_v] [expr {$cascode + $sink + 0.05}] 1e-9]
+    }
+    set results
+} -result {1 1}
+
+# SPLIT SINK
+
+set tail_and_copy {M3 {nfet 286.20 1 36} M10 {nfet 103.35 1 13}}
+
+test split-1 {the fixed sink takes the whole tail fingers nearest 100 uA} -body {
+    sizing::size_fixed_sink {M3 {nfet 286.20 1 36}}
+} -result {nfet 103.35 1 13}
+
+test split-2 {the fixed sink's tt current is its finger share of the tail} -body {
+    set currents [sizing::model_currents $tail_and_copy]
+    list [near [dict get $currents M10] [expr {280e-6 * 13 / 36.0}] 1e-9] [dict get $currents M3]
+} -result {1 280e-6}
+
+test split-3 {at the tt factors the 160.3 uA branch splits into 98.3 and 62.0 uA} -body {
+    set branch [ota::branch_currents [dict create tail 0.972 source 1.022] [sizing::model_currents $tail_and_copy]]
+    list [near [dict get $branch M6] 160.30e-6 1e-4] [near [dict get $branch M10] 98.28e-6 1e-4] \
+        [near [dict get $branch M12] 62.02e-6 1e-4]
+} -result {1 1 1}
+
+test split-4 {the CMFB sink comes out as 15 fingers of 2 um} -body {
+    list [sizing::fingers $sizing::cmfb_width 0 $sizing::cmfb_finger] [sizing::fingers $sizing::cmfb_width]
+} -result {{30.00 15} {30.00 4}}
+
+test split-5 {a corner that leaves nothing for the CMFB sink fails by name} -body {
+    sizing::check_split $tail_and_copy {tt {tail 0.972 source 1.022} ss_cold {tail 1.0 source 0.8}}
+} -returnCodes error -result {at ss_cold: the fixed sink takes 101.1 uA of the 92.0 uA branch, leaving no current for the CMFB sink}
+
+test split-6 {every corner of the sizing table leaves current for the CMFB sink} -body {
+    set fits {}
+    foreach [list name {*}$sizing::corner_fields] $sizing::corners {
+        dict set fits $name [dict create tail $tail source $source]
+    }
+    sizing::check_split $tail_and_copy $fits
+} -result {}
+
+test split-7 {the sizes file lists both sinks and their copies} -body {
+    set sizes [dict merge $synthetic_sizes {M12 {nfet 30.00 1 15}}]
+    lrange [sizing::device_lines $sizes] end-3 end
+} -result {{M10       20     1   2} {M11       20     1   2} {M12    30.00     1  15} {M13    30.00     1  15}}
 
 cleanupTests

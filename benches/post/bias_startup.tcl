@@ -5,7 +5,6 @@ namespace eval bias_startup {
     variable window 1e-6       ;# s, end of the run that defines the final value
     variable floor 1e-6        ;# A, a final current below this never started
     variable vcm 0.75
-    variable cm_limit 0.010    ;# V
     variable period 100e-9     ;# s, clock period
     variable currents {core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink}
 }
@@ -42,7 +41,9 @@ proc bias_startup::period_average {time values period} {
     return [list $ends $means]
 }
 
-# Time after start until the value stays within tolerance of its final value
+# Time after start until the value stays within tolerance of its final value.
+# A current that never starts or never settles gets the whole run after start, which is only a lower bound,
+# so that a stuck core is a measured miss of the row and not a void run.
 proc bias_startup::settle_time {time values start tolerance window floor} {
     if {[llength $time] < 2 || [llength $time] != [llength $values]} {
         error "time and values are empty or of unequal length"
@@ -58,7 +59,8 @@ proc bias_startup::settle_time {time values start tolerance window floor} {
     }
     set final [expr {$sum / $count}]
     if {abs($final) < $floor} {
-        error [format "final value %.3g is below %.3g, never started" $final $floor]
+        puts stderr [format "final value %.3g is below %.3g, never started" $final $floor]
+        return [expr {$end - $start}]
     }
     set band [expr {$tolerance * abs($final)}]
 
@@ -75,7 +77,8 @@ proc bias_startup::settle_time {time values start tolerance window floor} {
         }
     }
     if {$outside} {
-        error [format "still outside the band at %.3g s" $last]
+        puts stderr [format "still outside the band at %.3g s" $last]
+        return [expr {$end - $start}]
     }
     return [expr {max(0.0, $settled - $start)}]
 }
@@ -113,7 +116,6 @@ proc bias_startup::main {folder} {
     variable window
     variable floor
     variable vcm
-    variable cm_limit
     variable period
     set start [read_ramp_end [file join $folder ramp.txt]]
     set data [wave::read [file join $folder currents.txt]]
@@ -124,12 +126,10 @@ proc bias_startup::main {folder} {
         set settle [settle_time $ends $means $start $tolerance $window $floor]
         set worst [expr {max($worst, $settle)}]
     }
+    wave::figure startup_us [expr {1e6 * $worst}]
     set cm [last_gated [dict get $data out_cm] [dict get $data phase2]]
     wave::figure out_cm_v $cm
-    if {abs($cm - $vcm) > $cm_limit} {
-        error [format "output CM %.4f V is %.1f mV from vcm" $cm [expr {1e3 * ($cm - $vcm)}]]
-    }
-    wave::figure startup_us [expr {1e6 * $worst}]
+    wave::figure out_cm_error_mv [expr {1e3 * abs($cm - $vcm)}]
 }
 
 if {[info exists ::env(SIGNOFF_DIR)] && [info script] eq $::argv0} {

@@ -59,15 +59,23 @@ device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
 device nfet M16 [replica M8 10 150] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
 # VBCM REPLICA OF ONE OUTPUT BRANCH
-device pfet M17 [replica M4 [expr {290 / 15.0}] 290] rf vbp vdd vdd "M4 at 1/15"
-device pfet M18 [replica M6 [expr {290 / 15.0}] 150] vbcm vcp rf rf "M6 density at the M17 current"
-device nfet M19 [replica M3 [expr {140 / 15.0}] 280] rs vbn vss vss "half tail at 1/15, drain on rs near the tail voltage"
-device nfet M20 [replica M8 [expr {290 / 15.0}] 150] vbcm vcn rs vss "M8 density at the M17 current"
-device nfet M21 [replica M10 10 150] rs vbcm vss vss "M10 at 1/15, its gate is vbcm"
+# The replica runs at 2/13 of one branch, so M22 gets two whole fingers of M10. The kit's models
+# give a device of few fingers up to 4% more or less current per width than a wide one. At 1/15
+# that put vbcm 8.8 mV off at ss_cold, and the stage's output CM moves by about twice that.
+set share [expr {2 / 13.0}]
+device pfet M17 [replica M4 [expr {290 * $share}] 290] rf vbp vdd vdd "M4 at 2/13"
+device pfet M18 [replica M6 [expr {290 * $share}] 150] vbcm vcp rf rf "M6 density at the M17 current"
+device nfet M19 [replica M3 [expr {140 * $share}] 280] rs vbn vss vss "half tail at 2/13, drain on rs near the tail voltage"
+device nfet M20 [replica M8 [expr {290 * $share}] 150] vbcm vcn rs vss "M8 density at the M17 current"
+device nfet M21 [replica M12 [expr {150 * $share}] 150] rs vbcm vss vss "M12 at 2/13, its gate is vbcm"
+device nfet M22 [replica M10 [expr {150 * $share}] 150] rs vbn vss vss "M10 at 2/13, two of its fingers"
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"
 sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "sets the M4 drain 0.24 V below vdd at tt, 0.28 V at ss_hot"
 sch::rpoly R3 840 1400 0.35 21 cnr vss vss "sets the M10 drain at 0.22 V at tt, 0.26 V at ss_hot"
+
+# VBCM DECOUPLING
+sch::mim C1 1260 1400 22 vbcm vss "about 1 pF, takes the charge the cmc reset switch leaves on vbcm"
 
 sch::write [lindex $argv 0]

@@ -1,5 +1,26 @@
 source [file join [file dirname [info script]] sch.tcl]
 
+# Constant-Vgs bootstrap: the gate of every switch it drives rides vdd above the node input
+proc bootstrap {prefix x y phase phaseb input capside note} {
+    set top ${prefix}_top
+    set bottom ${prefix}_bottom
+    set gate ${prefix}_gate
+    set pgate ${prefix}_pgate
+    set mid ${prefix}_mid
+    sch::text "BOOTSTRAP [string toupper $prefix]" $x [expr {$y - 100}]
+    sch::mim CB_$prefix $x $y $capside $top $bottom $note
+    sch::fet pfet MC_$prefix [expr {$x + 300}] $y 2 0.15 1 $top $gate vdd $top
+    sch::fet pfet MG_$prefix [expr {$x + 500}] $y 4 0.15 1 $gate $pgate $top $top
+    sch::fet pfet MH_$prefix [expr {$x + 700}] $y 1 0.15 1 $pgate $phase vdd vdd
+    sch::fet nfet ML_$prefix [expr {$x + 900}] $y 1 0.15 1 $pgate $phase $bottom vss
+    sch::fet nfet MK_$prefix [expr {$x + 1100}] $y 1 0.15 1 $pgate $gate $bottom vss
+    sch::fet nfet MX_$prefix [expr {$x + 300}] [expr {$y + 150}] 2 0.15 1 $gate vdd $mid vss "cascode keeps the discharge device under vdd"
+    sch::fet nfet MD_$prefix [expr {$x + 500}] [expr {$y + 150}] 2 0.15 1 $mid $phaseb vss vss
+    sch::fet nfet MB_$prefix [expr {$x + 700}] [expr {$y + 150}] 2 0.15 1 $bottom $phaseb vss vss
+    sch::fet nfet MI_$prefix [expr {$x + 900}] [expr {$y + 150}] 2 0.15 1 $input $gate $bottom vss
+    return $gate
+}
+
 sch::start
 set y -600
 foreach port {vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b} kind {iopin iopin ipin ipin ipin ipin opin ipin ipin ipin ipin} {
@@ -7,26 +28,27 @@ foreach port {vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b} kind {iopin iopin ip
     incr y 40
 }
 
-# SENSE AND REFRESH CAPACITORS
-sch::mim C1 0 0 6 cmc outp "sense cap, about 80 fF"
-sch::mim C2 420 0 6 cmc outn "sense cap, about 80 fF"
-sch::mim C3 840 0 4 bp ap "refresh cap, half the sense cap"
-sch::mim C4 1260 0 4 bn an "refresh cap, half the sense cap"
+# SENSE CAPACITORS
+sch::mim C1 0 0 10 cmc outp "sense cap, about 210 fF, above the M12 and M13 gates"
+sch::mim C2 420 0 10 cmc outn "sense cap, about 210 fF"
+sch::text "in phase 1 cmc is reset to vbcm with the outputs at vcm, so the sense caps get their whole charge every cycle" 0 120
 
-# TRANSMISSION GATES
-set index 0
-foreach {node other on onb} {ap vcm p1 p1b  ap outp p2 p2b  bp vbcm p1 p1b  bp cmc p2 p2b
-                             an vcm p1 p1b  an outn p2 p2b  bn vbcm p1 p1b  bn cmc p2 p2b} {
-    set x [expr {420 * ($index % 4)}]
-    set y [expr {300 + 260 * ($index / 4)}]
-    set n [expr {2 * $index + 1}]
-    set p [expr {2 * $index + 2}]
-    sch::fet nfet M$n $x $y 1 0.15 1 $node $on $other vss [expr {$index == 0 ? "small switch, low charge on cmc" : "switch"}]
-    sch::fet pfet M$p [expr {$x + 150}] $y 2 0.15 1 $other $onb $node vdd [expr {$index == 0 ? "twice the n width" : "switch"}]
-    incr index
-}
+# CMC RESET
+sch::fet nfet M1 0 300 8 0.15 2 cmc p1 vbcm vss "four times the old 2 um switch (60 kOhm at ss, 1.62 V, -40 C), clears 0.1 V on cmc within phase 1"
+sch::fet pfet M2 150 300 16 0.15 4 vbcm p1b cmc vdd "twice the n width"
+
+# CHARGE CANCELLATION
+sch::text "half-size dummies take back the channel charge that M1 and M2 leave on cmc as they open" 420 200
+sch::fet nfet M3 420 300 4 0.15 1 cmc p1b cmc vss "half of M1"
+sch::fet pfet M4 570 300 8 0.15 2 cmc p1 cmc vdd "half of M2"
+
+# OUTPUT RESET
+sch::text "the mdac resets the outputs too, but the cmfb keeps its own reset so that its charge never rests on another block" 0 620
+set gate [bootstrap reset 0 800 p1 p1b vcm 8 "130 fF for two switches"]
+sch::fet nfet MRp 1400 800 4 0.15 1 outp $gate vcm vss "a third of the mdac reset, the CM imbalance it carries is a few uA"
+sch::fet nfet MRn 1600 800 4 0.15 1 outn $gate vcm vss "matched to MRp"
 
 sch::wire C5 1700 0 5f cmc vss
-sch::text "cmc to both sinks" 1700 80
+sch::text "cmc to M12 and M13" 1700 80
 
 sch::write [lindex $argv 0]

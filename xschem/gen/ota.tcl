@@ -1,12 +1,12 @@
 source [file join [file dirname [info script]] sch.tcl]
 
 set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
-foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11} {
+foreach name {M1 M2 M3 M4 M5 M6 M7 M8 M9 M10 M11 M12 M13} {
     if {![dict exists $sizes $name]} {
         error "sizing/ota_sizes.txt has no $name"
     }
 }
-foreach {copy original} {M2 M1 M5 M4 M7 M6 M9 M8 M11 M10} {
+foreach {copy original} {M2 M1 M5 M4 M7 M6 M9 M8 M11 M10 M13 M12} {
     if {[dict get $sizes $copy] ne [dict get $sizes $original]} {
         error "$copy differs from $original in sizing/ota_sizes.txt"
     }
@@ -35,15 +35,17 @@ device nfet M1 840 260 fp inp tail vss "input pair, widest that keeps 65 deg at 
 device nfet M2 1260 260 fn inn tail vss "matched to M1"
 device nfet M3 1050 520 tail vbn vss vss "tail 280 uA, 2 ID/gm of 0.14 V keeps it saturated under the pair at ss_hot"
 
-# NMOS CASCODES AND CMFB SINKS
+# NMOS CASCODES AND SINKS
 device nfet M8 0 520 outn vcn sn vss "cascode, L 2 and 2 ID/gm of 0.15 V so the outputs can reach 0.5 V"
 device nfet M9 420 520 outp vcn sp vss "matched to M8"
-device nfet M10 0 780 sn cmc vss vss "CMFB sink 150 uA, L 2 and 2 ID/gm of 0.15 V"
-device nfet M11 420 780 sp cmc vss vss "matched to M10"
+device nfet M10 0 780 sn vbn vss vss "fixed sink, a copy of the tail at its own density and finger width"
+device nfet M11 420 780 sp vbn vss vss "matched to M10"
+device nfet M12 840 780 sn cmc vss vss "CMFB sink for the rest of the branch, small gate so the sense caps can move it"
+device nfet M13 1260 780 sp cmc vss vss "matched to M12"
 
 # OUTPUT WIRES
-sch::wire C1 840 780 15f outp vss
-sch::wire C2 1100 780 15f outn vss
-sch::text "output to Cf and the next stage" 840 860
+sch::wire C1 840 1040 15f outp vss
+sch::wire C2 1100 1040 15f outn vss
+sch::text "output to Cf and the next stage" 840 1120
 
 sch::write [lindex $argv 0]

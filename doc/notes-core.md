@@ -50,6 +50,25 @@ The vbcm replica drew its half-tail current (M19) from vbcm itself, at about 0.7
 
 The gate area on vbp, vcn and vbcm grew two to three times with the new sizes. bias_startup at ss_cold settles in 3.3 us, where the vcn and vbcm branches (6 uA each) are the last to arrive. This is within the 5 us limit but leaves less margin than before.
 
+## Stage output CM off by 130 mV at ss_cold
+
+With the refresh caps C3 and C4 joining the sense caps in phase 1, stage_function gave out_cm_error_mv 136 at ss_cold and 13.9 at ff_cold, and stage_settle gave 130 mV and a settling time of 60.1 ns at ss_cold (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold` and `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`). The waveforms showed three causes:
+
+- The stage benches start from an operating point in which the bootstrapped output reset has no charge. At ss_cold its gate sits at 1.39 V and the switch is off, so the outputs start at 0.59 V while cmc is set to vbcm, and the sense caps carry a 0.15 V error. Each phase 1 removed only about 21% of it, because about 0.34 pF of M12 and M13 gate sits on cmc beside the 0.42 pF of C1 and C2.
+- The charge is set with the outputs at vcm, and in phase 2 the gate capacitance keeps its own share, so cmc follows the outputs by about 0.55 and a vbcm error reaches the outputs nearly doubled. The replica at 1/15 put vbcm 8.8 mV off at ss_cold, because the kit's models give a device of one to three fingers up to 4% more or less current per width than the OTA devices of 13 to 36 fingers, with opposite signs at ss and ff.
+- At ff_cold the switch charge left on cmc at the end of phase 1 gave most of the 14 mV. With a plain 8/16 um reset switch from cmc to vbcm, vbcm dipped by about 60 mV as the switch opened and cmc kept about 7 mV.
+
+The CMFB now resets cmc to vbcm in phase 1 through an 8/16 um transmission gate with half-size dummies, and it has its own bootstrapped output reset to vcm, so the sense caps get their whole charge every cycle whether or not an mdac resets the outputs. The replica runs at 2/13, which gives M22 two whole fingers of M10 and cuts the static vbcm error to 2.4 mV or less, and vbcm has 1 pF of MIM decoupling. The phase 2 CM loop is unchanged (cm_pm_deg 88.0 at tt and 89.0 at ss_cold, against 87.8 and 88.8 before, `signoff sim signoff/jasra.toml loop --corner CORNER`). The slow settling at ss_cold was the same CM error and is gone.
+
+| corner | stage_function out_cm_error_mv | stage_settle out_cm_error_mv | settle_ns | ota_ac out_cm_err_mv | bias_startup startup_us | bias_startup out_cm_error_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.32 | 2.6 | 36.3 | -0.02 | 1.6 | 0.17 |
+| ss_hot | 4.1 | 3.0 | 53.4 | -1.9 | 1.3 | 4.5 |
+| ss_cold | 5.9 | 4.7 | 33.8 | -2.4 | 2.5 | 5.5 |
+| ff_cold | 4.6 | 6.4 | 18.2 | 2.1 | 1.7 | 5.1 |
+
+These are schematic figures from `signoff sim signoff/jasra.toml BENCH --corner CORNER` (stage_settle with `--samples 0`). For bias_startup the bench still named the old C3 and C4 nodes in its `.ic` line at that time, and signoff stopped on ngspice's warning, so those figures were read by `tclsh benches/post/bias_startup.tcl` on that run's folder. The bench now sets only the outputs and cmc, and `signoff sim signoff/jasra.toml bias_startup --corner ff_cold` gives startup_us 1.7 and out_cm_error_mv 5.1. Residue errors (0.24 to 0.33 mV), gain errors (0.062% to 0.092%) and dc_gain_db (70.2 to 72.7 dB) are unchanged. Start-up is 0.2 us slower at every corner from the larger replica and the vbcm capacitor.
+
 ## Figures on the schematic
 
 From `signoff sim signoff/jasra.toml ota_ac --corner CORNER` and `signoff sim signoff/jasra.toml bias_startup --corner CORNER`, with `--at temp=125` for the last row:
@@ -73,3 +92,5 @@ ff_cold at 1.62 V gives 71.7 dB, a chord of 71.4 dB and -0.3 mV of CM error in o
 | loop at ss_cold | dm_pm_deg 5.6 deg | the mdac flip switch is bootstrapped, and its boosted gate has no DC definition, so the operating point leaves it at 1.39 V and nearly off | open, needs a switch whose on state is defined at DC or a bench that sets the boost charge |
 | noise at 125 C | 1.17e-7 to 1.30e-7 V^2 against 7.9e-8 | sampled term 7.9e-8 to 9.8e-8, about twice kT Ctop/Cf^2, with Ctop 1.67 to 2.17 pF | open, estimate method and mdac parasitics to be checked; the sizing model's amplify term rose with the noise factor (3.4 to 3.8, 6.6e-8 to 7.0e-8 V^2 at ff_hot, model) |
 | vbp, vcn, vbcm settling after power-up | startup_us 3.3 at ss_cold against 5 (schematic, `signoff sim signoff/jasra.toml bias_startup --corner ss_cold`) | larger OTA gates on 6 uA bias branches | met, margin reduced |
+| stage output CM at ss_cold | out_cm_error_mv 136 in stage_function and 130 in stage_settle (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold`) | sense caps started 0.15 V off and refreshed slowly, vbcm replica 8.8 mV off, switch charge on vbcm | closed, 5.9 and 4.7 mV |
+| settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | the output CM dips about 45 mV during the 1 V step and comes back with a time constant near 15 ns, and the differential residue follows it by about 1 mV | open, needs a faster CM loop (more gm on cmc or less gate capacitance on it) |

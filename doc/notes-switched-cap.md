@@ -9,7 +9,7 @@ Every switch whose node can sit between 0.6 and 1.0 V is a single nfet with a bo
 - **Transmission gates are off at ss, 1.62 V, -40 C.** At that corner Vthn is 0.78 V and |Vthp| 0.98 V at L = 0.15 um, so the gate of a 12/24 um pair leaves a dead band around 0.9 V where it measured 62 kOhm. Even at tt it was 850 Ohm at 1.0 V. Tying the pfet body to its source only brought it to 15 kOhm. The fix is the bootstrapped nfet described above, which gives 116 Ohm worst case at that corner. This departs from the transmission gates of the plan, and it applies to the input, top-plate and reset switches as well, because vcmi (0.95 V) sits in the middle of the dead band.
 - **Comparator offset from kickback.** With the thresholds from the ladder (4.5 kOhm at the taps) and the signal through 500 Ohm, the hi comparator tripped at 88 mV instead of 125 mV. The latch kicks the common mode of both input pairs through their gate capacitance, and the pair with the softer source recovers more slowly, so it carries less gm during the decision. The 125 mV across each pair turns that gm difference into offset. With 500 Ohm on both pairs the offset is 0.2 mV. We put 200 fF MIM capacitors on thp and thn, which leaves -10 mV of systematic offset (the signal side is now the softer one). For the lo comparator it has the opposite sign, so both thresholds move toward zero.
 - **Broken model bin at ff, -40 C.** An nfet_01v8 with L = 0.15 um and 3 um fingers (W = 6, nf = 2) stops ngspice with "u0 at current temperature is not positive". The comparator tail uses 4 um fingers, and no cell here uses 3 um fingers.
-- **Weak output reset.** In the first whole-stage run the output common mode in phase 1 was 0.62 V, because 4 um reset switches could not sink the OTA's unbalanced current. They are now 12 um, which gives 0.71 V. The remaining 40 mV depends on the CMFB's phase-1 behaviour.
+- **Weak output reset.** In the first whole-stage run the output common mode in phase 1 was 0.62 V, because 4 um reset switches could not sink the OTA's unbalanced current. They are now 12 um, which gives 0.71 V. The CMFB now resets cmc to vbcm in phase 1, so the phase-1 output CM no longer sets its charge (see the amplifier core notes).
 - **Simulator tolerance.** At the default reltol of 1e-3 an 0.8 V node wanders by about 1 mV, which made the offset ramp chatter and scattered residues by 1.5 mV. The plain checks use reltol = 1e-4, like signoff.
 
 Note that the bootstraps start from the operating point with their capacitors uncharged, so the first phase of a transient runs unboosted. Benches that measure must keep a warm-up conversion.

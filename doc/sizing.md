@@ -53,7 +53,7 @@ The loop is omega_u/s (omega_u = beta gm1/CL,eff) times two real poles:
 - the folding node, gm6 over Cgg6 and the junctions of M6, M4 and M1 with the overlaps of M4 and M1,
 - the in-loop switch, Ron = 500 ohm driving 0.31 pF (1.03 GHz).
 
-The NMOS cascode node (gm8 over Cgg8 and the junctions of M8 and M10) is reported but left out of the differential loop. Its pole only bends the impedance looking down from the output at frequencies where CL already sets the output impedance, so it acts in the common-mode loop alone. With M8 at L = 2 um that pole sits near 120 MHz at ss_hot, and keeping it in the loop would have bounded the pair by a margin the differential loop never sees. Phase margin is found at the exact crossover of the loop. For settling, the two poles are lumped into one non-dominant pole, 1/omega_nd = sum of 1/omega_i, and r = omega_nd/omega_u is the design variable.
+The NMOS cascode node (gm8 over Cgg8 and the junctions of M8, M10 and M12) is reported but left out of the differential loop. Its pole only bends the impedance looking down from the output at frequencies where CL already sets the output impedance, so it acts in the common-mode loop alone. With M8 at L = 2 um that pole sits near 120 MHz at ss_hot, and keeping it in the loop would have bounded the pair by a margin the differential loop never sees. Phase margin is found at the exact crossover of the loop. For settling, the two poles are lumped into one non-dominant pole, 1/omega_nd = sum of 1/omega_i, and r = omega_nd/omega_u is the design variable.
 
 Settling time is
 
@@ -61,11 +61,11 @@ Settling time is
 
 with dV = 1 V, eps = 1 V/5120, t_dac = 1.5 ns, tau = 1/omega_u and dV_lin = I_tail/(beta gm1). The linear part is solved from the closed-loop second-order step response. For r < 4 its envelope decays at omega_nd/2 and starts at 1/sqrt(1 - zeta^2) (zeta = sqrt(r)/2). For r >= 4 the error falls monotonically and its crossing is found directly. tau_env is that linear time divided by ln(dV_lin/eps), so it is tau at r = 2, about tau/2 near r = 4, and returns to tau as r grows.
 
-Noise is the differential output noise at 125 C: kT(Cs + Cf + Cp)/Cf^2 per side for the sampled charge, and 2kT gamma1 nf/(beta CL,eff) for the amplify phase, with nf = 1 + (gamma4 gm4 + gamma10 gm10)/(gamma1 gm1).
+Noise is the differential output noise at 125 C: kT(Cs + Cf + Cp)/Cf^2 per side for the sampled charge, and 2kT gamma1 nf/(beta CL,eff) for the amplify phase, with nf = 1 + (gamma4 gm4 + gamma10 gm10 + gamma12 gm12)/(gamma1 gm1).
 
 ## Corners and bias currents
 
-Currents at tt are 140 uA in each input device (tail 280 uA), 290 uA in each PMOS source and 150 uA in each output branch. The bias generator does not scale the tail and the sources alike, so the script takes two factors per corner, read from the schematic's operating point in ota_ac, and gives each output branch what the source leaves after the input device. The drain voltages of M4 (below vdd) and M10 are set by R2 and R3 in the bias cell and follow the overdrive. They are read from the same operating point.
+Currents at tt are 140 uA in each input device (tail 280 uA), 290 uA in each PMOS source and 150 uA in each output branch. Each branch sinks through two devices in parallel: M10, a copy of the tail on vbn that carries about 100 uA and follows the tail factor, and M12 on cmc, which takes the rest of the branch. A corner that leaves nothing for M12 stops the script with an error. The bias generator does not scale the tail and the sources alike, so the script takes two factors per corner, read from the schematic's operating point in ota_ac, and gives each output branch what the source leaves after the input device. The drain voltages of M4 (below vdd) and M10 are set by R2 and R3 in the bias cell and follow the overdrive. They are read from the same operating point.
 
 | corner | process, temperature, vdd | caps | tail factor | source factor | M4 drain drop (V) | M10 drain (V) |
 |---|---|---|---|---|---|---|
@@ -82,15 +82,16 @@ ss_hot sets the sizes, settling is held at ss_hot and ss_cold, the margin at ff_
 The tail sits one input Vgs below vcmi, with 40 mV added for the body effect of M1 (the sweep holds the source at the bulk). That places the tail within 8 mV of the schematic at every corner. The folding node is at vdd less the M4 drop, so every device has a drain voltage and takes its gds there:
 
     R_up   = (1 + gm6/gds6) / (gds4 + gds1)
-    R_down = (1 + gm8/gds8) / gds10
+    R_down = (1 + gm8/gds8) / (gds10 + gds12)
     A0     = gm1 (R_up || R_down)
 
 The chord gain moves one output over vcm +/- 0.25 V, recomputes gds6 and gds8 at each point, and takes the harmonic mean of the gain over that range, which is the chord of the transfer curve. Note that gm is held at its saturation value, so the chord is optimistic where a cascode nears triode. The body effect of the NMOS cascode is left out, which is pessimistic for R_down.
 
 ## Sizing rules
 
-- Every device but the input pair is sized for 2 ID/gm at ss_hot: 0.14 V for the tail M3, 0.22 V for M4 to M7 and 0.15 V for M8 to M11. These are below the headroom lines (2 Vdsat + 50 mV at most 0.5 V for NMOS and 0.62 V for PMOS), so that both stacks keep their gain out to 0.25 V either side of vcm. The tail gets 0.14 V so that it stays saturated under the input pair at vcmi.
-- L is 0.5 um on the input pair, 1 um on the tail and the PMOS cascodes, and 2 um on the PMOS sources, the NMOS cascodes and the NMOS sinks.
+- Every device but the input pair and the sinks is sized for 2 ID/gm at ss_hot: 0.14 V for the tail M3, 0.22 V for M4 to M7 and 0.15 V for M8 and M9. These are below the headroom lines (2 Vdsat + 50 mV at most 0.5 V for NMOS and 0.62 V for PMOS), so that both stacks keep their gain out to 0.25 V either side of vcm. The tail gets 0.14 V so that it stays saturated under the input pair at vcmi.
+- The fixed sink M10 is a whole number of tail fingers (13 of 36, the nearest to 100 uA), at the tail's length and finger width, so it copies the tail's density. The CMFB sink M12 is a fixed 30 um in 2 um fingers at L = 1 um, so that its gate (152 to 163 fF across the corners) stays below the 210 fF sense cap that drives cmc. Its 2 ID/gm follows from the rest of the branch and is held by the headroom check, which takes the larger of the two sinks.
+- L is 0.5 um on the input pair, 1 um on the tail, the PMOS cascodes and both sinks, and 2 um on the PMOS sources and the NMOS cascodes.
 - The input pair is scanned from 4 to 120 um in 5% steps. A pair is dropped when the tail is less than 50 mV above the 2 ID/gm of M3 at any corner. A wider pair raises gm1 and omega_u, so r falls and the ff_cold margin bounds the pair from above. Among pairs that keep 65 degrees at ff_cold, we take the widest whose settling time (the worse of ss_hot and ss_cold) is within 0.3 ns of the best, since gm1 sets the gain once the output resistance is fixed.
 - Widths are rounded up to whole 0.05 um fingers of at most 8 um, with an even finger count on the input pair.
 
@@ -105,30 +106,31 @@ The script stops with an error if the result misses any of these in the model: h
 | M4, M5 | 680.0 | 2 | 85 |
 | M6, M7 | 186.0 | 1 | 24 |
 | M8, M9 | 240.0 | 2 | 30 |
-| M10, M11 | 240.0 | 2 | 30 |
+| M10, M11 | 103.35 | 1 | 13 |
+| M12, M13 | 30.0 | 1 | 15 |
 
 Model figures from `tclsh sizing/sizing.tcl`:
 
 | corner | settling (ns) | slewing (ns) | tau (ns) | tau_env (ns) | r | phase margin (deg) | gm1 (mS) | noise at 125 C (V^2) | gain (dB) | chord gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 21.7 (model) | 5.0 | 2.16 | 2.07 | 2.20 | 66.4 (model) | 2.19 | | 73.7 (model) | 73.2 (model) |
-| ss_hot | 24.2 (model) | 4.9 | 2.79 | 2.36 | 2.52 | 69.0 (model) | 1.84 | 5.5e-8 (model) | 70.8 (model) | 69.5 (model) |
-| ss_cold | 26.8 (model) | 9.0 | 2.78 | 2.29 | 2.61 | 69.6 (model) | 1.86 | | 72.0 (model) | 71.7 (model) |
-| ff_cold | 18.4 (model) | 4.7 | 1.68 | 1.69 | 2.09 | 65.2 (model) | 2.58 | | 74.8 (model) | 74.6 (model) |
-| ff_hot | 17.3 (model) | 2.4 | 1.68 | 1.75 | 2.01 | 64.4 (model) | 2.56 | 7.0e-8 (model) | 72.8 (model) | 68.8 (model) |
+| tt | 21.7 (model) | 5.0 | 2.16 | 2.07 | 2.20 | 66.4 (model) | 2.19 | | 72.9 (model) | 72.4 (model) |
+| ss_hot | 24.2 (model) | 4.9 | 2.79 | 2.36 | 2.52 | 69.0 (model) | 1.84 | 5.5e-8 (model) | 70.4 (model) | 69.0 (model) |
+| ss_cold | 26.8 (model) | 9.0 | 2.78 | 2.29 | 2.61 | 69.6 (model) | 1.86 | | 71.3 (model) | 71.1 (model) |
+| ff_cold | 18.4 (model) | 4.7 | 1.68 | 1.69 | 2.09 | 65.2 (model) | 2.58 | | 73.8 (model) | 73.5 (model) |
+| ff_hot | 17.3 (model) | 2.4 | 1.68 | 1.75 | 2.01 | 64.4 (model) | 2.56 | 7.0e-8 (model) | 72.0 (model) | 67.8 (model) |
 
-At ss_hot the NMOS stack needs 0.350 V and the PMOS stack 0.490 V (model). The noise factor is about 3.8, above the budget's 3, because the current sources now run at a lower 2 ID/gm. The pair is bounded by the 65 degree margin at ff_cold. The phase margin of the model is pessimistic against the loop bench, which gave 76 degrees at ff_cold for the 32.7 um pair that the model put at 68 degrees.
+At ss_hot the NMOS stack needs 0.367 V and the PMOS stack 0.490 V (model). The sinks at L = 1 um cost 0.7 to 1.0 dB of gain against a single L = 2 um sink, which leaves 0.4 dB over the script's 70 dB target at ss_hot. The chord gain at ff_hot (67.8 dB) is below 68 dB, and the script does not hold that corner to it, since ff_hot is a noise corner and not one of the specification's. The noise factor is about 3.8, above the budget's 3, because the current sources now run at a lower 2 ID/gm. The pair is bounded by the 65 degree margin at ff_cold. The phase margin of the model is pessimistic against the loop bench, which gave 76 degrees at ff_cold for the 32.7 um pair that the model put at 68 degrees.
 
 The model against ota_ac on the schematic:
 
 | corner | gain, model (dB) | dc_gain_db, schematic | chord gain, model (dB) | chord_gain_db, schematic |
 |---|---|---|---|---|
-| tt | 73.7 | 73.7 | 73.2 | 73.4 |
-| ss_hot | 70.8 | 71.2 | 69.5 | 70.2 |
-| ss_cold | 72.0 | 71.4 | 71.7 | 71.1 |
-| ff_cold | 74.8 | 74.4 | 74.6 | 74.2 |
+| tt | 72.9 | 72.3 | 72.4 | 72.0 |
+| ss_hot | 70.4 | 70.2 | 69.0 | 69.1 |
+| ss_cold | 71.3 | 70.3 | 71.1 | 70.0 |
+| ff_cold | 73.8 | 72.7 | 73.5 | 72.5 |
 
-The schematic figures come from `signoff sim signoff/jasra.toml ota_ac --corner CORNER`. The model stays within 0.7 dB of them at every corner.
+The schematic figures come from `signoff sim signoff/jasra.toml ota_ac --corner CORNER`. The model stays within 1.1 dB of them at every corner, and is optimistic at the cold corners.
 
 ## Limits of the model
 
