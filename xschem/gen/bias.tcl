@@ -51,8 +51,10 @@ device pfet M11 [replica M4 10 290] pm vbp vdd vdd "M4 density at 10 uA"
 device pfet M12 [replica M6 10 150] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
 
 # VCP
-device nfet M13 $unit vcp nb vss vss "copy of the core current"
-device pfet M14 [replica M6 10 150] vcp vcp cpt cpt "M6 density, R2 sets the M4 drain drop"
+# The M6 and M7 gates couple the folding nodes onto vcp while the pair slews, and the output CM
+# follows any vcp error. Four core currents and C2 keep the kick near 15 mV and its recovery short.
+device nfet M13 {16 2 4} vcp nb vss vss "four core currents, lowers the vcp impedance"
+device pfet M14 [replica M6 40 150] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
 
 # VCN
 device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
@@ -72,10 +74,14 @@ device nfet M22 [replica M10 [expr {150 * $share}] 150] rs vbn vss vss "M10 at 2
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"
-sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "sets the M4 drain 0.24 V below vdd at tt, 0.28 V at ss_hot"
+sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "one of four strips at 40 uA, 0.23 V drop at tt and 0.28 V at ss_hot for the M4 drain"
+sch::rpoly R4 420 1700 0.35 24 vdd cpt vss "matched to R2"
+sch::rpoly R5 840 1700 0.35 24 vdd cpt vss "matched to R2"
+sch::rpoly R6 1260 1700 0.35 24 vdd cpt vss "matched to R2"
 sch::rpoly R3 840 1400 0.35 21 cnr vss vss "sets the M10 drain at 0.22 V at tt, 0.26 V at ss_hot"
 
-# VBCM DECOUPLING
+# DECOUPLING
 sch::mim C1 1260 1400 22 vbcm vss "about 1 pF, takes the charge the cmc reset switch leaves on vbcm"
+sch::mim C2 1680 1400 50 vcp vdd "about 5 pF to vdd, holds vcp while the folding nodes swing"
 
 sch::write [lindex $argv 0]

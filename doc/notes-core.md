@@ -69,6 +69,24 @@ The CMFB now resets cmc to vbcm in phase 1 through an 8/16 um transmission gate 
 
 These are schematic figures from `signoff sim signoff/jasra.toml BENCH --corner CORNER` (stage_settle with `--samples 0`). For bias_startup the bench still named the old C3 and C4 nodes in its `.ic` line at that time, and signoff stopped on ngspice's warning, so those figures were read by `tclsh benches/post/bias_startup.tcl` on that run's folder. The bench now sets only the outputs and cmc, and `signoff sim signoff/jasra.toml bias_startup --corner ff_cold` gives startup_us 1.7 and out_cm_error_mv 5.1. Residue errors (0.24 to 0.33 mV), gain errors (0.062% to 0.092%) and dc_gain_db (70.2 to 72.7 dB) are unchanged. Start-up is 0.2 us slower at every corner from the larger replica and the vbcm capacitor.
 
+## Output CM dip from vcp during slewing
+
+At ss_hot stage_settle gave settle_ns 53.4 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`). The differential output was within 0.2 mV of its final value 20 to 25 ns after p2 rose, but the output CM dipped from 0.749 V to 0.706 V and came back with a time constant near 15 ns, and the residue followed it by about 1 mV. A copy of the deck with the OTA's inner nodes and device currents saved (plain ngspice at ss, 1.62 V, 125 C) showed the cause:
+
+- While the pair slews, one folding node falls by 0.33 V because its input device takes nearly the whole tail, and the other folding node follows vcp. The gates of M6 and M7 couple that common fall onto vcp, which then had only the 10 uA diode M14 and R2 behind it (R2 alone about 27 kOhm). vcp fell from 0.335 V to 0.143 V and then overshot to 0.420 V at 15 to 18 ns.
+- With vcp 85 mV high both folding nodes sat 65 mV above their settled 1.357 V, so M4 and M5 kept only 0.20 V across them, and vbp rose 5 mV as well. Each source lost about 18 uA (263 uA against 282 uA), the output CM fell, and the CMFB pulled it back at the speed of vcp.
+
+The drain of M4 was not pushed toward triode by the cascode current alone, as first supposed. The folding-node rise and the source current loss both followed vcp, and an ideal 20 pF from vcp to vdd in the copy gave settle_ns 22.3 with the CMFB unchanged. The bias now runs the vcp branch at four core currents (M13 as four units, M14 at M6 density for 40 uA, R2 as four 0.35 by 24 um strips in parallel so that its drop stays that of the old single strip at every corner), and C2 (cap_mim_m3_1, 50 by 50 um, about 5 pF) goes from vcp to vdd. vcp now moves by about 13 mV during the step and is back within 12 ns, the output CM dips 20 mV and settles with the differential output, and the branch costs 30 uA more (power_mw 1.28 at tt).
+
+| corner | settle_ns before | settle_ns | step_v | gain_error_pct | stage_settle out_cm_error_mv | residue_err_mv | stage_function out_cm_error_mv | amplify_window_ns | dc_gain_db | dm_pm_deg | cm_pm_deg | startup_us | bias_startup out_cm_error_mv |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 36.3 | 21.2 | 1.094 | 0.062 | 0.42 | 0.24 | 0.30 | 48.0 | 72.6 | 79.3 | 87.7 | 1.4 | 0.10 |
+| ss_hot | 53.4 | 22.7 | 1.050 | 0.088 | 3.2 | 0.32 | 4.1 | 47.2 | 70.5 | 86.6 | 91.0 | 1.4 | 4.4 |
+| ss_cold | 33.8 | 31.5 | 1.153 | 0.071 | 4.3 | 0.27 | 5.0 | 47.1 | 70.9 | 78.5 | 87.7 | 2.2 | 5.4 |
+| ff_cold | 18.2 | 17.4 | 1.121 | 0.060 | 4.8 | 0.24 | 4.5 | 48.6 | 72.8 | 74.0 | 85.8 | 1.3 | 5.0 |
+
+These are schematic figures from `signoff sim signoff/jasra.toml BENCH --corner CORNER` for stage_settle (with `--samples 0`), stage_function, ota_ac, loop and bias_startup. The settle_ns before column is that of the previous section's table. At tt, 1.62 V and 125 C (`signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`) settle_ns fell to 22.1 and gain_error_pct is 0.104. The deck of that run on the old netlists (plain ngspice) gave 44.8 ns and 0.108%. That point is only held by the settling yield row, but its gain error is over the 0.1% of the four corners and is left open below. With ten fixed-seed mismatch samples (`--samples 10` on the same command, and on `--corner ss_hot`) every sample settles, in 16.5 to 24.2 ns at tt and 22.4 to 28.8 ns at ss_hot. In the same samples out_cm_error_mv reaches 15.4 at tt and 9.9 at ss_hot. The full 40-sample yield run was not made.
+
 ## Figures on the schematic
 
 From `signoff sim signoff/jasra.toml ota_ac --corner CORNER` and `signoff sim signoff/jasra.toml bias_startup --corner CORNER`, with `--at temp=125` for the last row:
@@ -93,4 +111,5 @@ ff_cold at 1.62 V gives 71.7 dB, a chord of 71.4 dB and -0.3 mV of CM error in o
 | noise at 125 C | 1.17e-7 to 1.30e-7 V^2 against 7.9e-8 | sampled term 7.9e-8 to 9.8e-8, about twice kT Ctop/Cf^2, with Ctop 1.67 to 2.17 pF | open, estimate method and mdac parasitics to be checked; the sizing model's amplify term rose with the noise factor (3.4 to 3.8, 6.6e-8 to 7.0e-8 V^2 at ff_hot, model) |
 | vbp, vcn, vbcm settling after power-up | startup_us 3.3 at ss_cold against 5 (schematic, `signoff sim signoff/jasra.toml bias_startup --corner ss_cold`) | larger OTA gates on 6 uA bias branches | met, margin reduced |
 | stage output CM at ss_cold | out_cm_error_mv 136 in stage_function and 130 in stage_settle (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold`) | sense caps started 0.15 V off and refreshed slowly, vbcm replica 8.8 mV off, switch charge on vbcm | closed, 5.9 and 4.7 mV |
-| settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | the output CM dips about 45 mV during the 1 V step and comes back with a time constant near 15 ns, and the differential residue follows it by about 1 mV | open, needs a faster CM loop (more gm on cmc or less gate capacitance on it) |
+| settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | vcp kicked by the M6 and M7 gates during slewing, the folding nodes and the M4 current followed it and the output CM dipped 45 mV | closed, vcp branch at 40 uA with 5 pF to vdd, 22.7 ns |
+| gain error at tt, 1.62 V, 125 C | gain_error_pct 0.104 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`), 0.108 before the vcp change | not examined | open, outside the four signoff corners |

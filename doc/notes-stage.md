@@ -13,7 +13,9 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 
 - **CMFB start.** cmc has no DC path, so the operating point leaves it wherever gmin puts it and the first conversions spend themselves on the common mode. Each stage bench now runs an operating point, reads vbcm, and restarts the transient with `.ic` on cmc at that value (cmc at vbcm with the outputs at vcm is the settled charge of the sense caps). The clock starts high, so the operating point is taken in phase 1 with the outputs held at vcm.
 - **Guards that voided runs.** The first post scripts stopped with an error when the output common mode or a code was wrong. A run that stops gives no figure, so a planted fault that upsets the common mode was reported as a failed run rather than a failed row. The guards are now figures (out_cm_error_mv, code_errors, amplify_window_ns, step_v) held by rows of the project's own configuration.
+- **A stuck bias core voided its own run.** bias_startup stopped with an error when a current never started or never settled, so the planted start-up fault (M7's gate on nb instead of st) gave no figure. The post script now reports the whole run after the ramp (10.9 us at tt for that fault, a lower bound) and says on its log which current never started, so the fault is a measured miss of the bias_startup row (`signoff sim signoff/jasra.toml bias_startup --corner tt` on a patched copy, schematic). Its output CM check became the startup_cm row for the same reason.
 - **Load preset through a plain switch.** The next-stage load was preset through its selp switches alone, with the sign carried by the bench references. Its vrefn-side reference switches are plain NMOS devices meant for 0.5 V, and at ss, 1.62 V and -40 C they could not pass the 1.2 V preset, so the step was 0.96 V. The bench now keeps the load's vrefp port high and its vrefn port low and picks selp or seln by the sign of the preset, as the next stage's own decoder would (step 1.07 V at ss_cold, `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`, schematic).
+- **Step under 1 V after the CMFB change.** With the preset at 0.9 V differential the step read 0.98 V at tt after the CMFB's refresh caps moved to phase 1 (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0`, schematic), below the settle_step row. The preset is now 1.1 V differential, which gives 1.05 to 1.16 V over the corners (same command at each corner, schematic).
 
 ## Open
 
