@@ -89,17 +89,16 @@ These are schematic figures from `signoff sim signoff/jasra.toml BENCH --corner 
 
 ## Figures on the schematic
 
-From `signoff sim signoff/jasra.toml ota_ac --corner CORNER` and `signoff sim signoff/jasra.toml bias_startup --corner CORNER`, with `--at temp=125` for the last row:
+From the whole sign-off run `signoff run signoff/jasra.toml -j 6` (ota_ac and bias_startup benches), after the vcp change:
 
-| corner | dc_gain_db | chord_gain_db | gbw_mhz | out_cm_err_mv (ota_ac) | startup_us | out CM error in bias_startup (mV) |
+| corner | dc_gain_db | chord_gain_db | gbw_mhz | out_cm_err_mv (ota_ac) | startup_us | out_cm_error_mv (bias_startup) |
 |---|---|---|---|---|---|---|
-| tt | 73.7 | 73.4 | 111 | -0.6 | 1.4 | -0.5 |
-| ss_hot | 71.2 | 70.2 | 96 | -0.8 | 1.8 | -0.8 |
-| ss_cold | 71.4 | 71.1 | 88 | -1.6 | 3.3 | -1.8 |
-| ff_cold | 74.4 | 74.2 | 129 | -0.2 | 1.6 | 0.3 |
-| ff_cold at 125 C | 73.6 | 71.3 | 139 | 1.2 | 0.8 | 2.1 |
+| tt | 72.6 | 72.2 | 108 | 0.0 | 1.4 | 0.1 |
+| ss_hot | 70.5 | 69.4 | 93 | -1.9 | 1.4 | 4.4 |
+| ss_cold | 70.9 | 70.6 | 85 | -2.3 | 2.2 | 5.4 |
+| ff_cold | 72.8 | 72.6 | 126 | 2.1 | 1.3 | 5.0 |
 
-ff_cold at 1.62 V gives 71.7 dB, a chord of 71.4 dB and -0.3 mV of CM error in ota_ac.
+The ff, 1.98 V, 125 C and ff, 1.62 V, -40 C points of the earlier table were not rerun after the sink split.
 
 ## Open problems
 
@@ -108,7 +107,7 @@ ff_cold at 1.62 V gives 71.7 dB, a chord of 71.4 dB and -0.3 mV of CM error in o
 | dc_gain and chord gain at ss_hot | dc_gain_db 71.2 dB, chord_gain_db 70.2 dB (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ss_hot`) | M4, M8, M10 at L = 2 um, lower 2 ID/gm targets, R2 and R3 reset | closed |
 | output CM at ff, 1.98 V, 125 C | out_cm_err_mv 1.2 mV (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ff_cold --at temp=125`), 2.1 mV in bias_startup at the same point | vbcm replica half tail drew from vbcm at 0.7 V | closed in ota_ac and bias_startup; loop at the same point gives out_cm_v 0.7511 V (`signoff sim signoff/jasra.toml loop --corner ff_cold --at temp=125`), noise not rerun |
 | loop at ss_cold | dm_pm_deg 5.6 deg | the mdac flip switch is bootstrapped, and its boosted gate has no DC definition, so the operating point leaves it at 1.39 V and nearly off | open, needs a switch whose on state is defined at DC or a bench that sets the boost charge |
-| noise at 125 C | 1.17e-7 to 1.30e-7 V^2 against 7.9e-8 | sampled term 7.9e-8 to 9.8e-8, about twice kT Ctop/Cf^2, with Ctop 1.67 to 2.17 pF | open, estimate method and mdac parasitics to be checked; the sizing model's amplify term rose with the noise factor (3.4 to 3.8, 6.6e-8 to 7.0e-8 V^2 at ff_hot, model) |
+| noise at 125 C | out_noise_v2 9.8e-8 (ss_hot, ss_cold) to 1.42e-7 (ff_cold) V^2 against 7.9e-8 (schematic estimate, `signoff run signoff/jasra.toml -j 6`) | the amplify-phase term alone is 7.0e-8 to 1.1e-7 with a noise factor near 3.8, and the sampled term adds 2.9e-8 to 3.9e-8 (loop and noise notes) | open, in signoff/pending; needs larger caps, less current-source gm or both |
 | vbp, vcn, vbcm settling after power-up | startup_us 3.3 at ss_cold against 5 (schematic, `signoff sim signoff/jasra.toml bias_startup --corner ss_cold`) | larger OTA gates on 6 uA bias branches | met, margin reduced |
 | stage output CM at ss_cold | out_cm_error_mv 136 in stage_function and 130 in stage_settle (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold`) | sense caps started 0.15 V off and refreshed slowly, vbcm replica 8.8 mV off, switch charge on vbcm | closed, 5.9 and 4.7 mV |
 | settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | vcp kicked by the M6 and M7 gates during slewing, the folding nodes and the M4 current followed it and the output CM dipped 45 mV | closed, vcp branch at 40 uA with 5 pF to vdd, 22.7 ns |

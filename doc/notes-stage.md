@@ -17,7 +17,10 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 - **Load preset through a plain switch.** The next-stage load was preset through its selp switches alone, with the sign carried by the bench references. Its vrefn-side reference switches are plain NMOS devices meant for 0.5 V, and at ss, 1.62 V and -40 C they could not pass the 1.2 V preset, so the step was 0.96 V. The bench now keeps the load's vrefp port high and its vrefn port low and picks selp or seln by the sign of the preset, as the next stage's own decoder would (step 1.07 V at ss_cold, `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`, schematic).
 - **Step under 1 V after the CMFB change.** With the preset at 0.9 V differential the step read 0.98 V at tt after the CMFB's refresh caps moved to phase 1 (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0`, schematic), below the settle_step row. The preset is now 1.1 V differential, which gives 1.05 to 1.16 V over the corners (same command at each corner, schematic).
 
+- **Output common mode off by up to 136 mV.** The first switched-capacitor CMFB refreshed its sense caps slowly against the gate capacitance on cmc, and the operating point started them 0.15 V off at ss_cold, so stage_function read 136 mV of CM error there. The CMFB now resets cmc to vbcm in phase 1 and the vbcm replica runs at 2/13 of a branch (amplifier core notes).
+- **Settling set by the common mode.** At ss_hot the differential residue was in its band after about 25 ns, but the output CM dipped 45 mV during the step and the residue followed its slow recovery, so settle_ns read 53.4. The cause was vcp, which the cascode gates kicked while the pair slewed. The vcp branch now runs at 40 uA with 5 pF to vdd, and settle_ns is 22.7 at ss_hot (amplifier core notes).
+
 ## Open
 
-- **Output common mode.** The switched-capacitor CMFB holds cmc - outcm at vbcm - vcm, so the output common mode is off by exactly the error of the vbcm replica. At the real clock it was 2.4 mV at tt, 9.8 mV at ff_cold, 11.9 mV at ss_hot and 75.9 mV at ss_cold (`signoff sim signoff/jasra.toml stage_function --corner C`, schematic, before the replica rework).
-- **Slow common-mode loop.** The sense caps (about 70 fF) are small against the gate capacitance of the NMOS sinks on cmc, so a common-mode disturbance of the step decays with about 35 ns. At tt the differential output overshoots the band by about 1 mV while the common mode recovers, and settle_ns is 44.3 ns where the differential loop alone settles in about 25 ns.
+- **Gain error at tt, 1.62 V, 125 C.** gain_error_pct is 0.104 at that point, which only the settling yield row visits (`signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`, schematic). It is within 0.1% at the four corners.
+- **Output CM under mismatch.** In ten fixed-seed mismatch samples at the same point out_cm_error_mv reaches 15.4 (9.9 at ss_hot), where the settle_cm row judges only the nominal runs (`--samples 10` on the same command, schematic).
