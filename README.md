@@ -61,6 +61,25 @@ The noise row is the one figure of this stage that misses. The amplify-phase ter
 
 Each patch is applied by `signoff run` to a copy of the project, which is rebuilt with `make schematics netlists`. The figures in the table come from `signoff sim signoff/jasra.toml stage_function --corner tt` and `signoff sim signoff/jasra.toml bias_startup --corner tt` on a patched copy (schematic).
 
+## CI time
+
+The whole of `.ci/run` took about 7 minutes on 8 cores on a clean clone, with the sign-off run's spec group at 379 s and its faults at 28 s. The times below are from the CI log (`make run-times`, wall seconds of each run with one ngspice thread, all cores busy), against the plan's budget.
+
+| bench | runs | plan, one run | CI, one run | CI, all runs |
+|---|---|---|---|---|
+| stage_settle | 4 + 80 samples | 40 s | 25.9 s | 2173 s |
+| stage_function | 4 | 90 s | 27.6 s | 110 s |
+| ota_ac | 4 | 10 s | 50.3 s | 201 s |
+| loop | 4 | 10 s | 11.7 s | 47 s |
+| noise | 4 | 10 s | 14.7 s | 59 s |
+| bias_startup | 4 | 20 s | 7.5 s | 30 s |
+| comparator_offset | 30 samples | 15 s | 12.2 s | 367 s |
+| sizing_fit | 1 | 60 s | 1.4 s | 1 s |
+| model_agreement | 4 | 120 s | not built | |
+| faults | 2 | 15 min in all | | 28 s |
+
+The benches take about 50 CPU minutes in all, half the plan's 100. ota_ac runs five times its budget, because its chord gain comes from a DC sweep of the input over plus and minus 4 mV in 4 uV steps, 2001 operating points.
+
 ## Use
 
 | command | what it does |
