@@ -1,26 +1,5 @@
 source [file join [file dirname [info script]] sch.tcl]
 
-# Constant-Vgs bootstrap: the gate of every switch it drives rides vdd above the node input
-proc bootstrap {prefix x y phase phaseb input capside note} {
-    set top ${prefix}_top
-    set bottom ${prefix}_bottom
-    set gate ${prefix}_gate
-    set pgate ${prefix}_pgate
-    set mid ${prefix}_mid
-    sch::text "BOOTSTRAP [string toupper $prefix]" $x [expr {$y - 100}]
-    sch::mim CB_$prefix $x $y $capside $top $bottom $note
-    sch::fet pfet MC_$prefix [expr {$x + 300}] $y 2 0.15 1 $top $gate vdd $top
-    sch::fet pfet MG_$prefix [expr {$x + 500}] $y 4 0.15 1 $gate $pgate $top $top
-    sch::fet pfet MH_$prefix [expr {$x + 700}] $y 1 0.15 1 $pgate $phase vdd vdd
-    sch::fet nfet ML_$prefix [expr {$x + 900}] $y 1 0.15 1 $pgate $phase $bottom vss
-    sch::fet nfet MK_$prefix [expr {$x + 1100}] $y 1 0.15 1 $pgate $gate $bottom vss
-    sch::fet nfet MX_$prefix [expr {$x + 300}] [expr {$y + 150}] 2 0.15 1 $gate vdd $mid vss "cascode keeps the discharge device under vdd"
-    sch::fet nfet MD_$prefix [expr {$x + 500}] [expr {$y + 150}] 2 0.15 1 $mid $phaseb vss vss
-    sch::fet nfet MB_$prefix [expr {$x + 700}] [expr {$y + 150}] 2 0.15 1 $bottom $phaseb vss vss
-    sch::fet nfet MI_$prefix [expr {$x + 900}] [expr {$y + 150}] 2 0.15 1 $input $gate $bottom vss
-    return $gate
-}
-
 sch::start
 set y -600
 foreach port {vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b} kind {iopin iopin ipin ipin ipin ipin opin ipin ipin ipin ipin} {
@@ -44,7 +23,7 @@ sch::fet pfet M4 570 300 8 0.15 2 cmc p1 cmc vdd "half of M2"
 
 # OUTPUT RESET
 sch::text "the mdac resets the outputs too, but the cmfb keeps its own reset so that its charge never rests on another block" 0 620
-set gate [bootstrap reset 0 800 p1 p1b vcm 8 "130 fF for two switches"]
+set gate [sch::bootstrap reset 0 800 p1 p1b vcm 8 "130 fF for two switches"]
 sch::fet nfet MRp 1400 800 4 0.15 1 outp $gate vcm vss "a third of the mdac reset, the CM imbalance it carries is a few uA"
 sch::fet nfet MRn 1600 800 4 0.15 1 outn $gate vcm vss "matched to MRp"
 

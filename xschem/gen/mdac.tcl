@@ -1,26 +1,5 @@
 source [file join [file dirname [info script]] sch.tcl]
 
-# Constant-Vgs bootstrap: the gate of every switch it drives rides vdd above the node input
-proc bootstrap {prefix x y phase phaseb input capside note} {
-    set top ${prefix}_top
-    set bottom ${prefix}_bottom
-    set gate ${prefix}_gate
-    set pgate ${prefix}_pgate
-    set mid ${prefix}_mid
-    sch::text "BOOTSTRAP [string toupper $prefix]" $x [expr {$y - 100}]
-    sch::mim CB_$prefix $x $y $capside $top $bottom $note
-    sch::fet pfet MC_$prefix [expr {$x + 300}] $y 2 0.15 1 $top $gate vdd $top
-    sch::fet pfet MG_$prefix [expr {$x + 500}] $y 4 0.15 1 $gate $pgate $top $top
-    sch::fet pfet MH_$prefix [expr {$x + 700}] $y 1 0.15 1 $pgate $phase vdd vdd
-    sch::fet nfet ML_$prefix [expr {$x + 900}] $y 1 0.15 1 $pgate $phase $bottom vss
-    sch::fet nfet MK_$prefix [expr {$x + 1100}] $y 1 0.15 1 $pgate $gate $bottom vss
-    sch::fet nfet MX_$prefix [expr {$x + 300}] [expr {$y + 150}] 2 0.15 1 $gate vdd $mid vss "cascode keeps the discharge device under vdd"
-    sch::fet nfet MD_$prefix [expr {$x + 500}] [expr {$y + 150}] 2 0.15 1 $mid $phaseb vss vss
-    sch::fet nfet MB_$prefix [expr {$x + 700}] [expr {$y + 150}] 2 0.15 1 $bottom $phaseb vss vss
-    sch::fet nfet MI_$prefix [expr {$x + 900}] [expr {$y + 150}] 2 0.15 1 $input $gate $bottom vss
-    return $gate
-}
-
 sch::start
 set x 0
 foreach port {vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p1eb p2 p2b selp selpb seln selnb selz selzb} \
@@ -41,35 +20,35 @@ foreach side {p n} {
 # SAMPLING
 set y 400
 foreach side {p n} {
-    set gate [bootstrap in$side 0 $y p1 p1b vin$side 10.5 "170 fF, gate boost 0.8 vdd"]
+    set gate [sch::bootstrap in$side 0 $y p1 p1b vin$side 10.5 "170 fF, gate boost 0.8 vdd"]
     sch::fet nfet MIS$side 1400 $y 8 0.15 2 bs$side $gate vin$side vss "sampling tau with the 500 Ohm source under 1.5 ns"
     sch::fet nfet MIF$side 1600 $y 8 0.15 2 bf$side $gate vin$side vss
     incr y 400
 }
-set gate [bootstrap top 0 $y p1e p1eb vcmi 8 "130 fF"]
+set gate [sch::bootstrap top 0 $y p1e p1eb vcmi 8 "130 fF"]
 sch::fet nfet MTp 1400 $y 4 0.15 1 xp $gate vcmi vss "small, its injection lands on the summing node"
 sch::fet nfet MTn 1600 $y 4 0.15 1 xn $gate vcmi vss
 incr y 400
-set gate [bootstrap reset 0 $y p1 p1b vcm 12.5 "320 fF for two switches"]
+set gate [sch::bootstrap reset 0 $y p1 p1b vcm 12.5 "320 fF for two switches"]
 sch::fet nfet MRp 1400 $y 12 0.15 2 outp $gate vcm vss "output reset, sinks the ota's unbalanced current in phase 1"
 sch::fet nfet MRn 1600 $y 12 0.15 2 outn $gate vcm vss
 
 # FEEDBACK AND REFERENCE SWITCHES
 incr y 400
 foreach side {p n} {
-    set gate [bootstrap flip$side 0 $y p2 p2b out$side 9 "170 fF"]
+    set gate [sch::bootstrap flip$side 0 $y p2 p2b out$side 9 "170 fF"]
     sch::fet nfet MF$side 1400 $y 12 0.15 2 bf$side $gate out$side vss "Ron 100 Ohm at ss, 1.62 V, -40 C"
     incr y 400
 }
-set gate [bootstrap highp 0 $y selp selpb vrefp 9 "170 fF"]
+set gate [sch::bootstrap highp 0 $y selp selpb vrefp 9 "170 fF"]
 sch::fet nfet MPp 1400 $y 12 0.15 2 bsp $gate vrefp vss "Ron 100 Ohm at ss, 1.62 V, -40 C"
 sch::fet nfet MPn 1600 $y 16 0.15 2 bsn selp vrefn vss "plain nfet, vrefn is low enough"
 incr y 400
-set gate [bootstrap highn 0 $y seln selnb vrefp 9 "170 fF"]
+set gate [sch::bootstrap highn 0 $y seln selnb vrefp 9 "170 fF"]
 sch::fet nfet MNn 1400 $y 12 0.15 2 bsn $gate vrefp vss
 sch::fet nfet MNp 1600 $y 16 0.15 2 bsp seln vrefn vss
 incr y 400
-set gate [bootstrap zero 0 $y selz selzb vcm 12.5 "320 fF for two switches"]
+set gate [sch::bootstrap zero 0 $y selz selzb vcm 12.5 "320 fF for two switches"]
 sch::fet nfet MZp 1400 $y 12 0.15 2 bsp $gate vcm vss
 sch::fet nfet MZn 1600 $y 12 0.15 2 bsn $gate vcm vss
 

@@ -125,3 +125,24 @@ proc sch::read_sizes {path} {
     }
     return $sizes
 }
+
+# Constant-Vgs bootstrap: the gate of every switch it drives rides vdd above the node input
+proc sch::bootstrap {prefix x y phase phaseb input capside note} {
+    set top ${prefix}_top
+    set bottom ${prefix}_bottom
+    set gate ${prefix}_gate
+    set pgate ${prefix}_pgate
+    set mid ${prefix}_mid
+    sch::text "BOOTSTRAP [string toupper $prefix]" $x [expr {$y - 100}]
+    sch::mim CB_$prefix $x $y $capside $top $bottom $note
+    sch::fet pfet MC_$prefix [expr {$x + 300}] $y 2 0.15 1 $top $gate vdd $top
+    sch::fet pfet MG_$prefix [expr {$x + 500}] $y 4 0.15 1 $gate $pgate $top $top
+    sch::fet pfet MH_$prefix [expr {$x + 700}] $y 1 0.15 1 $pgate $phase vdd vdd
+    sch::fet nfet ML_$prefix [expr {$x + 900}] $y 1 0.15 1 $pgate $phase $bottom vss
+    sch::fet nfet MK_$prefix [expr {$x + 1100}] $y 1 0.15 1 $pgate $gate $bottom vss
+    sch::fet nfet MX_$prefix [expr {$x + 300}] [expr {$y + 150}] 2 0.15 1 $gate vdd $mid vss "cascode keeps the discharge device under vdd"
+    sch::fet nfet MD_$prefix [expr {$x + 500}] [expr {$y + 150}] 2 0.15 1 $mid $phaseb vss vss
+    sch::fet nfet MB_$prefix [expr {$x + 700}] [expr {$y + 150}] 2 0.15 1 $bottom $phaseb vss vss
+    sch::fet nfet MI_$prefix [expr {$x + 900}] [expr {$y + 150}] 2 0.15 1 $input $gate $bottom vss
+    return $gate
+}
