@@ -22,7 +22,7 @@ sch::fet nfet M3 420 300 4 0.15 1 cmc p1b cmc vss "half of M1"
 sch::fet pfet M4 570 300 8 0.15 2 cmc p1 cmc vdd "half of M2"
 
 # OUTPUT RESET
-sch::text "the mdac resets the outputs too, but the cmfb keeps its own reset so that its charge never rests on another block" 0 620
+sch::text "the mdac resets the outputs too; this reset lets the ota and cmfb run without an mdac, as in the start-up bench" 0 620
 set gate [sch::bootstrap reset 0 800 p1 p1b vcm 8 "130 fF for two switches"]
 sch::fet nfet MRp 1400 800 4 0.15 1 outp $gate vcm vss "a third of the mdac reset, the CM imbalance it carries is a few uA"
 sch::fet nfet MRn 1600 800 4 0.15 1 outn $gate vcm vss "matched to MRp"
