@@ -3,6 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/jasra.toml
+CONFIGS := $(wildcard signoff/*.toml)
 
 CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
@@ -36,8 +37,13 @@ stage: netlists
 test: netlists
 	tclsh tests/all.tcl
 
+# every configuration in signoff/, whole; each must end open or passed
 signoff: netlists
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 pending:
 	@echo "== signoff/pending"

@@ -21,12 +21,6 @@ sch::text "half-size dummies take back the channel charge that M1 and M2 leave o
 sch::fet nfet M3 420 300 4 0.15 1 cmc p1b cmc vss "half of M1"
 sch::fet pfet M4 570 300 8 0.15 2 cmc p1 cmc vdd "half of M2"
 
-# OUTPUT RESET
-sch::text "the mdac resets the outputs too; this reset lets the ota and cmfb run without an mdac, as in the start-up bench" 0 620
-set gate [sch::bootstrap reset 0 800 p1 p1b vcm 8 "130 fF for two switches"]
-sch::fet nfet MRp 1400 800 4 0.15 1 outp $gate vcm vss "a third of the mdac reset, the CM imbalance it carries is a few uA"
-sch::fet nfet MRn 1600 800 4 0.15 1 outn $gate vcm vss "matched to MRp"
-
 sch::wire C5 1700 0 5f cmc vss
 sch::text "cmc to M12 and M13" 1700 80
 
