@@ -9,7 +9,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sizing stage test check signoff pending run-times block-checks yield200 clean
+.PHONY: all netlists schematics sizing stage test check signoff pending run-times crossings yield200 clean
 
 all: netlists stage
 
@@ -63,9 +63,10 @@ run-times:
 	           printf "%-18s %3d runs %8.0f s in all %6.1f s a run\n", bench, count, total, total / count }'; \
 	done
 
-# block decks at the corners and the crossings, outside CI; results in build/checks
-block-checks: netlists
-	tclsh benches/checks/run.tcl
+# block decks at the locked corners and the crossings, outside CI; the report is kept even when it fails
+crossings: netlists
+	@mkdir -p doc/runs
+	signoff run benches/crossings.toml -j 2 > doc/runs/crossings.txt 2>&1; status=$$?; cat doc/runs/crossings.txt; exit $$status
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
 yield200: netlists

@@ -2,6 +2,8 @@ Jasra output noise estimate from .noise in phase 2 and phase 1
 
 * This is an estimate, because ngspice has no periodic noise analysis. The sampled term is the charge
 * left on each isolated top plate when the top-plate switch opens, referred to the output through Cf.
+* The post script takes the larger of it and 2kT(Cs + Cf + Cp)/Cf^2, because the kit's triode switch
+* gives only about 0.87 kT/C in .noise.
 
 .param vcm=0.75 vcmi=0.95 vref=0.25
 
@@ -47,6 +49,8 @@ iprobep 0 xp dc 0 ac 0
 iproben 0 xn dc 0 ac 0
 
 * PHASE 2, NEXT-STAGE SAMPLING CAP, BOTTOM PLATE AGAINST TOP PLATE
+* The next stage's own switches add their kT/C here, but they belong to its input budget. The noise run
+* keeps a summary of every device, and the post script takes out everything under xload.
 eloadp loadp 0 xload.bsp loadxp 1
 eloadn loadn 0 xload.bsn loadxn 1
 
@@ -191,9 +195,13 @@ wrdata op.txt out_cm
 let gds_flip = @m.xmdac.xmfp.msky130_fd_pr__nfet_01v8[gds]
 let gds_loadin = @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
 set phase2plot = $curplot
-noise v(loadp, loadn) vinput dec 50 10k 100g
+noise v(loadp, loadn) vinput dec 50 10k 100g 1
+print all > phase2_totals.txt
 setplot previous
 wrdata phase2_noise.txt onoise_spectrum
+noise v(outp, outn) vinput dec 50 10k 100g
+setplot previous
+wrdata ota_noise.txt onoise_spectrum
 alter vinput acmag=0
 alter iprobep acmag=0.5
 alter iproben acmag=0.5

@@ -88,16 +88,73 @@ test noise-10 {hand formula per side at 125 C in kelvin} -body {
     format %.4g [noise::hand_formula 125 1.5e-12 0.7e-12]
 } -result 1.683e-08
 
+# NOISE SUMMARY OF THE AMPLIFY PHASE
+
+proc summary {name lines} {
+    set path [makeFile [join $lines \n] $name]
+    return $path
+}
+
+test share-1 {devices under the instance count once, their parts and other instances not} -body {
+    format %.6g [noise::instance_share [file join $cases known phase2_totals.txt] xload]
+} -result 0.25
+
+test share-2 {a device with no parts of its own counts whole} -body {
+    set path [summary share_whole.txt {
+        {onoise_total = 1e-4}
+        {onoise_total.m.xload.xmtp = 5e-5}
+    }]
+    format %.6g [noise::instance_share $path xload]
+} -cleanup {
+    removeFile share_whole.txt
+} -result 0.25
+
+test share-3 {an instance with no device in the summary fails} -body {
+    noise::instance_share [file join $cases known phase2_totals.txt] xnext
+} -returnCodes error -match glob -result {*no device under xnext*}
+
+test share-4 {a summary without the total fails} -body {
+    set path [summary share_no_total.txt {{onoise_total.m.xload.xmtp = 5e-5}}]
+    noise::instance_share $path xload
+} -cleanup {
+    removeFile share_no_total.txt
+} -returnCodes error -match glob -result {*no onoise_total*}
+
+test share-5 {a garbled summary line fails} -body {
+    set path [summary share_garbled.txt {{onoise_total = 1e-4} {onoise_total.m.xload.xmtp = }}]
+    noise::instance_share $path xload
+} -cleanup {
+    removeFile share_garbled.txt
+} -returnCodes error -match glob -result {*line 2*}
+
+test share-6 {a missing summary fails} -body {
+    noise::instance_share [file join $cases no_such_run phase2_totals.txt] xload
+} -returnCodes error -match glob -result {*missing*}
+
+test sampled-1 {the hand formula wins when .noise reads low} -body {
+    noise::sampled_term 3.3e-8 3.6e-8
+} -result 3.6e-8
+
+test sampled-2 {.noise wins when it reads high} -body {
+    noise::sampled_term 3.6e-8 3.3e-8
+} -result 3.6e-8
+
+test sampled-3 {a sampled term that is not positive fails} -body {
+    noise::sampled_term 3.6e-8 0.0
+} -returnCodes error -match glob -result {*not positive*}
+
 test noise-11 {a known run gives its parts and total} -body {
     set figures {}
     foreach line [split [string trim [capture [file join $cases known]]] \n] {
         lassign [split $line =] name value
         dict set figures [string trim $name] [string trim $value]
     }
-    lmap name {cf_pf top_plate_pf cp_pf sampled_side_v2 sampled_noise_v2 amplify_noise_v2 out_noise_v2 ron_flip_ohm} {
+    lmap name {cf_pf top_plate_pf cp_pf sampled_side_v2 sampled_noise_v2 sampled_hand_v2 sampled_term_v2
+               amplify_whole_v2 next_stage_switches_v2 amplify_noise_v2 amplify_ota_v2 ota_out_noise_v2
+               out_noise_v2 ron_flip_ohm} {
         dict get $figures $name
     }
-} -result {0.7 1.6 0.2 1.72449e-08 3.44898e-08 5e-08 8.44898e-08 100}
+} -result {0.7 1.6 0.2 1.72449e-08 3.44898e-08 3.58991e-08 3.58991e-08 5e-08 1.25e-08 3.75e-08 7e-08 1.05899e-07 7.33991e-08 100}
 
 test noise-12 {a top plate at or below Cs + Cf fails} -setup {
     set folder [variant noise_small_top]
@@ -140,6 +197,24 @@ test noise-16 {a missing differential spectrum fails} -setup {
     removeDirectory noise_no_total
 } -returnCodes error -match glob -result {*total_noise.txt is missing*}
 
+test noise-19 {a run without the noise summary fails} -setup {
+    set folder [variant noise_no_summary]
+    file delete [file join $folder phase2_totals.txt]
+} -body {
+    capture $folder
+} -cleanup {
+    removeDirectory noise_no_summary
+} -returnCodes error -match glob -result {*phase2_totals.txt is missing*}
+
+test noise-20 {a run without the OTA-output spectrum fails} -setup {
+    set folder [variant noise_no_ota]
+    file delete [file join $folder ota_noise.txt]
+} -body {
+    capture $folder
+} -cleanup {
+    removeDirectory noise_no_ota
+} -returnCodes error -match glob -result {*ota_noise.txt is missing*}
+
 test noise-17 {run as the post script it exits non-zero without the temperature} -setup {
     set folder [variant noise_post]
 } -body {
@@ -160,6 +235,6 @@ test noise-18 {run as the post script it prints the total} -setup {
 } -cleanup {
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_TEMP)
     removeDirectory noise_post
-} -result {out_noise_v2 = 8.44898e-08}
+} -result {out_noise_v2 = 7.33991e-08}
 
 cleanupTests

@@ -1,8 +1,6 @@
 * comparator decision time at 10 mV overdrive
 .param overdrive=10m threshold=0.125
 .csparam supply={vdd}
-.include build/xschem/comparator.spice
-.include build/xschem/decode.spice
 
 vdd vdd 0 {vdd}
 
@@ -40,11 +38,14 @@ meas tran delay3 trig v(clk) val=$&half rise=3 targ v(outp) val=$&half rise=1 td
 meas tran wrong1 max v(outn) from=50n to=99n
 meas tran wrong2 max v(outp) from=150n to=199n
 meas tran wrong3 max v(outn) from=250n to=299n
-echo "delay1 = $&delay1"
-echo "delay2 = $&delay2"
-echo "delay3 = $&delay3"
-echo "wrong1 = $&wrong1"
-echo "wrong2 = $&wrong2"
-echo "wrong3 = $&wrong3"
+
+* FIGURES
+* A cycle with no decision leaves its delay unmeasured, which voids the run.
+let slowest = (delay1 gt delay2) * delay1 + (delay1 le delay2) * delay2
+let slowest = (slowest gt delay3) * slowest + (slowest le delay3) * delay3
+let decision_ns = 1e9 * slowest
+let wrong_decisions = (wrong1 gt half) + (wrong2 gt half) + (wrong3 gt half)
+echo "decision_ns = $&decision_ns"
+echo "wrong_decisions = $&wrong_decisions"
 .endc
 .end

@@ -1,7 +1,5 @@
 * decode truth table with the mdac select load
 .csparam supply={vdd}
-.include build/xschem/decode.spice
-.include build/xschem/mdac.spice
 
 vdd vdd 0 {vdd}
 
@@ -32,20 +30,41 @@ save v(hi) v(lo) v(p2) v(selp) v(seln) v(selz) v(selpb) v(selnb) v(selzb) v(dhi)
 tran 0.02n 140n
 
 * STATES
-* sampled 2 ns before each p2 edge
+* Sampled 2 ns before each p2 edge. An input off its rail, or an output off the rail its truth table
+* gives by more than 10% of the supply, counts as a wrong state.
+let high = 0.9 * supply
+let low = 0.1 * supply
+let half = 0.5 * supply
+let wrong_states = 0
 foreach sample 3n 13n 23n 33n 43n 53n 63n 73n 83n 93n 103n 113n 123n 133n
-  foreach node hi lo p2 selp seln selz selpb selnb selzb dhi dlo
+  foreach node hi lo p2
     unlet level
     meas tran level find v($node) at=$sample
-    echo "state_{$sample}_{$node} = $&level"
+    let bit_$node = level gt half
+    let wrong_states = wrong_states + (level gt low) * (level lt high)
+  end
+  let expect_selp = bit_p2 * bit_hi
+  let expect_seln = bit_p2 * (1 - bit_lo)
+  let expect_selz = bit_p2 * bit_lo * (1 - bit_hi)
+  let expect_selpb = 1 - expect_selp
+  let expect_selnb = 1 - expect_seln
+  let expect_selzb = 1 - expect_selz
+  let expect_dhi = bit_hi
+  let expect_dlo = bit_lo
+  foreach node selp seln selz selpb selnb selzb dhi dlo
+    unlet level
+    meas tran level find v($node) at=$sample
+    let expected = expect_$node
+    let good = expected * (level gt high) + (1 - expected) * (level lt low)
+    let wrong_states = wrong_states + 1 - good
   end
 end
 
 * DELAY
-let half = 0.5*supply
 meas tran delay_rise trig v(p2) val=$&half rise=1 td=120n targ v(selp) val=$&half rise=1 td=120n
 meas tran delay_fall trig v(p2) val=$&half fall=1 td=130n targ v(selp) val=$&half fall=1 td=130n
-echo "delay_rise = $&delay_rise"
-echo "delay_fall = $&delay_fall"
+let select_ns = 1e9 * delay_rise
+echo "select_ns = $&select_ns"
+echo "wrong_states = $&wrong_states"
 .endc
 .end

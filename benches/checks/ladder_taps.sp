@@ -1,7 +1,5 @@
 * ladder taps with both comparators on them
-.include build/xschem/ladder.spice
-.include build/xschem/comparator.spice
-.include spice/subadc.spice
+.include $ROOT/spice/subadc.spice
 
 vdd vdd 0 {vdd}
 vrefp vrefp 0 1.0
@@ -12,11 +10,9 @@ xsub vdd 0 vin vin vrefp vrefn 0 hi hib lo lob subadc
 .control
 set num_threads=1
 op
-let thp = v(xsub.thp)
-let thn = v(xsub.thn)
-let current = i(vrefp)
-echo "thp = $&thp"
-echo "thn = $&thn"
-echo "current = $&current"
+let taps_mv = 1e3 * (v(xsub.thp) - v(xsub.thn))
+let reference_ua = -1e6 * i(vrefp)
+echo "taps_mv = $&taps_mv"
+echo "reference_ua = $&reference_ua"
 .endc
 .end

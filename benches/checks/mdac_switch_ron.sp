@@ -1,6 +1,5 @@
 * mdac switch on-resistance in the amplify phase
 .param sel=1 sel_p={sel==1} sel_n={sel==2} sel_z={sel==3} level_mv=750
-.include build/xschem/mdac.spice
 
 * SUPPLY AND SIGNAL NODE
 vdd vdd 0 {vdd}
@@ -35,23 +34,48 @@ vcsn csn 0 -1m
 
 .control
 set num_threads=1
-set cases = ( selp seln selz )
+
+* WORST ON-RESISTANCE
+* Each switch's Ron is 1 mV over its current. The Cs plate that selp or seln sends to vrefn sees 0.5 V only,
+* so it is judged at 500 mV alone; every other plate is in the loop at every level.
+set ron_loop = 0
+set ron_vrefn = 0
 foreach sel 1 2 3
   alterparam sel=$sel
   foreach level 500 600 700 750 800 900 950 1000
     alterparam level_mv=$level
     reset
     tran 0.1n 30n
-    unlet icfp icsp icfn icsn
-    meas tran icfp avg i(vcfp) from=25n to=30n
-    meas tran icsp avg i(vcsp) from=25n to=30n
-    meas tran icfn avg i(vcfn) from=25n to=30n
-    meas tran icsn avg i(vcsn) from=25n to=30n
-    echo "current_{$cases[$sel]}_{$level}_cfp = $&icfp"
-    echo "current_{$cases[$sel]}_{$level}_csp = $&icsp"
-    echo "current_{$cases[$sel]}_{$level}_cfn = $&icfn"
-    echo "current_{$cases[$sel]}_{$level}_csn = $&icsn"
+    foreach plate cfp csp cfn csn
+      unlet current
+      meas tran current avg i(v$plate) from=25n to=30n
+      let ron = 1e-3 / abs(current)
+      set on_vrefn = 0
+      if $sel = 1
+        if $plate = csn
+          set on_vrefn = 1
+        end
+      end
+      if $sel = 2
+        if $plate = csp
+          set on_vrefn = 1
+        end
+      end
+      if $on_vrefn = 1
+        if $level = 500
+          let worst = $ron_vrefn
+          let larger = (ron gt worst) * ron + (ron le worst) * worst
+          set ron_vrefn = $&larger
+        end
+      else
+        let worst = $ron_loop
+        let larger = (ron gt worst) * ron + (ron le worst) * worst
+        set ron_loop = $&larger
+      end
+    end
   end
 end
+echo "ron_loop_ohm = $ron_loop"
+echo "ron_vrefn_ohm = $ron_vrefn"
 .endc
 .end

@@ -1,11 +1,6 @@
 * switched-capacitor path with a behavioural amplifier in place of the ota and cmfb
 .csparam supply={vdd}
-.include build/xschem/mdac.spice
-.include build/xschem/phasegen.spice
-.include build/xschem/decode.spice
-.include build/xschem/ladder.spice
-.include build/xschem/comparator.spice
-.include spice/subadc.spice
+.include $ROOT/spice/subadc.spice
 
 * SUPPLY, REFERENCES AND CLOCK
 vdd vdd 0 {vdd}
@@ -55,7 +50,12 @@ let decided_lo = v(lo) + v(lob)
 let selected = v(selp) + v(seln) + v(selz)
 
 * CONVERSIONS
-* inputs read late in phase 1, the rest late in phase 2
+* Inputs read late in phase 1, the rest late in phase 2. The code D is hi + lo - 1 on the thermometer
+* pair, and the ideal residue 2 vin - D vref with vref = 0.5 V.
+let residue_err = 0
+let residue_peak = 0
+let decision_margin = 1
+let select_delay = 0
 foreach index 0 1 2 3 4 5
   let sampled = $index*100n + 58n
   let settled = $index*100n + 108n
@@ -69,14 +69,24 @@ foreach index 0 1 2 3 4 5
   meas tran dhi trig v(p1) val=$&half fall=1 td=$&start targ decided_hi val=$&half rise=1 td=$&start
   meas tran dlo trig v(p1) val=$&half fall=1 td=$&start targ decided_lo val=$&half rise=1 td=$&start
   meas tran sel trig v(p2) val=$&half rise=1 td=$&start targ selected val=$&half rise=1 td=$&start
-  echo "conversion_{$index}_vin = $&vin"
-  echo "conversion_{$index}_residue = $&res"
-  echo "conversion_{$index}_hi = $&hiv"
-  echo "conversion_{$index}_lo = $&lov"
-  echo "conversion_{$index}_gap = $&gap"
-  echo "conversion_{$index}_decision_hi = $&dhi"
-  echo "conversion_{$index}_decision_lo = $&dlo"
-  echo "conversion_{$index}_select = $&sel"
+  let code = (hiv gt half) + (lov gt half) - 1
+  let error = abs(res - (2 * vin - 0.5 * code))
+  let residue_err = (error gt residue_err) * error + (error le residue_err) * residue_err
+  let size = abs(res)
+  let residue_peak = (size gt residue_peak) * size + (size le residue_peak) * residue_peak
+  let decided = (dhi gt dlo) * dhi + (dhi le dlo) * dlo
+  let margin = gap - decided
+  let decision_margin = (margin lt decision_margin) * margin + (margin ge decision_margin) * decision_margin
+  let select_delay = (sel gt select_delay) * sel + (sel le select_delay) * select_delay
 end
+
+* FIGURES
+let residue_err_mv = 1e3 * residue_err
+let decision_margin_ns = 1e9 * decision_margin
+let select_ns = 1e9 * select_delay
+echo "residue_err_mv = $&residue_err_mv"
+echo "residue_peak_v = $&residue_peak"
+echo "decision_margin_ns = $&decision_margin_ns"
+echo "select_ns = $&select_ns"
 .endc
 .end

@@ -1,7 +1,5 @@
 * phasegen timing with the stage and next-stage loads
 .csparam supply={vdd}
-.include build/xschem/phasegen.spice
-.include build/xschem/mdac.spice
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
@@ -49,16 +47,19 @@ meas tran early12 trig v(p1) val=$&tenth fall=1 td=150n targ v(p2e) val=$&tenth 
 meas tran early21 trig v(p2) val=$&tenth fall=1 td=200n targ v(p1e) val=$&tenth rise=1 td=200n
 meas tran window trig v(p2) val=$&half rise=1 td=150n targ v(p2e) val=$&half fall=1 td=150n
 
-echo "gap12 = $&gap12"
-echo "gap21 = $&gap21"
-echo "edge12 = $&edge12"
-echo "edge21 = $&edge21"
-echo "rise = $&rise"
-echo "skew = $&skew"
-echo "lead1 = $&lead1"
-echo "lead2 = $&lead2"
-echo "early12 = $&early12"
-echo "early21 = $&early21"
-echo "window = $&window"
+* FIGURES
+let overlap_main = (edge12 lt edge21) * edge12 + (edge12 ge edge21) * edge21
+let overlap_early = (early12 lt early21) * early12 + (early12 ge early21) * early21
+let nonoverlap = (overlap_main lt overlap_early) * overlap_main + (overlap_main ge overlap_early) * overlap_early
+let nonoverlap_ns = 1e9 * nonoverlap
+let early_lead_ns = 1e9 * lead1
+let window_ns = 1e9 * window
+let gap_ns = 1e9 * gap12
+let rise_ns = 1e9 * rise
+echo "nonoverlap_ns = $&nonoverlap_ns"
+echo "early_lead_ns = $&early_lead_ns"
+echo "window_ns = $&window_ns"
+echo "gap_ns = $&gap_ns"
+echo "rise_ns = $&rise_ns"
 .endc
 .end

@@ -66,6 +66,60 @@ proc noise::hand_formula {celsius node_capacitance feedback_capacitance} {
     expr {$boltzmann * ($celsius + 273.15) * $node_capacitance / $feedback_capacitance ** 2}
 }
 
+# The larger of the sampled charge from .noise and the hand formula
+proc noise::sampled_term {from_noise from_formula} {
+    if {!($from_noise > 0.0) || !($from_formula > 0.0)} {
+        error "sampled noise is not positive"
+    }
+    expr {max($from_noise, $from_formula)}
+}
+
+# Share of the total noise power that devices under one instance give, from a file of
+# "name = rms" lines that ngspice's noise summary prints. A device's parts carry its name
+# plus a suffix, so only names that extend no other listed name are summed.
+proc noise::instance_share {path instance} {
+    if {![file exists $path]} {
+        error "noise summary $path is missing"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set values [dict create]
+    set row 0
+    foreach line $lines {
+        incr row
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
+            error "noise summary $path, line $row: '$line' is no figure"
+        }
+        dict set values $name $value
+    }
+    if {![dict exists $values onoise_total] || !([dict get $values onoise_total] > 0.0)} {
+        error "noise summary $path has no onoise_total"
+    }
+    set prefix onoise_total.m.$instance.
+    set names [lsearch -all -inline -glob [dict keys $values] $prefix*]
+    if {![llength $names]} {
+        error "noise summary $path has no device under $instance"
+    }
+    set power 0.0
+    foreach name $names {
+        set part 0
+        foreach other $names {
+            if {[string first $other. $name] == 0} {
+                set part 1
+                break
+            }
+        }
+        if {!$part} {
+            set power [expr {$power + [dict get $values $name] ** 2}]
+        }
+    }
+    expr {$power / [dict get $values onoise_total] ** 2}
+}
+
 proc noise::spectrum {folder name} {
     set data [wave::read [file join $folder ${name}_noise.txt]]
     integrate [dict get $data frequency] [dict get $data onoise_spectrum]
@@ -105,14 +159,29 @@ proc noise::main {folder celsius} {
     # SAMPLED CHARGE
     set side [weighted [spectrum $folder side_shared] [spectrum $folder side_top] [spectrum $folder side_total] $weight]
     set sampled [weighted [spectrum $folder shared] [spectrum $folder top] [spectrum $folder total] $weight]
+    set hand [expr {2.0 * [hand_formula $celsius $node $feedback]}]
+    set sampled_term [sampled_term $sampled $hand]
     wave::figure sampled_side_v2 $side
-    wave::figure sampled_hand_v2 [expr {2.0 * [hand_formula $celsius $node $feedback]}]
+    wave::figure sampled_hand_v2 $hand
     wave::figure sampled_noise_v2 $sampled
+    wave::figure sampled_term_v2 $sampled_term
 
-    # AMPLIFY PHASE AND TOTAL
-    set amplify [spectrum $folder phase2]
+    # AMPLIFY PHASE, LESS THE NEXT STAGE'S OWN SWITCHES
+    set whole [spectrum $folder phase2]
+    set share [instance_share [file join $folder phase2_totals.txt] xload]
+    if {$share >= 1.0} {
+        error [format "the next stage gives %.3g of the amplify-phase noise" $share]
+    }
+    set amplify [expr {$whole * (1.0 - $share)}]
+    wave::figure amplify_whole_v2 $whole
+    wave::figure next_stage_switches_v2 [expr {$whole * $share}]
     wave::figure amplify_noise_v2 $amplify
-    wave::figure out_noise_v2 [expr {$amplify + $sampled}]
+
+    # TOTALS, ACROSS THE NEXT STAGE'S CAPS AND AT THE OTA OUTPUT
+    set at_ota [spectrum $folder ota]
+    wave::figure amplify_ota_v2 $at_ota
+    wave::figure ota_out_noise_v2 [expr {$at_ota + $sampled_term}]
+    wave::figure out_noise_v2 [expr {$amplify + $sampled_term}]
 }
 
 if {[info exists ::env(SIGNOFF_DIR)] && [info script] eq $::argv0} {
