@@ -42,6 +42,42 @@ test settle-3 {time counts from the start of the window, not from zero} -body {
     near $measured [expr {3e-9 * log(1.0 / 195e-6)}] 0.05e-9
 } -result 1
 
+# Straight segments between knots, sampled every 10 ps, so each band crossing falls on a knot
+proc knots {points step stop} {
+    set times {}
+    set values {}
+    for {set index 0} {$index * $step <= $stop + 1e-15} {incr index} {
+        set t [expr {$index * $step}]
+        lappend times $t
+        lappend values [stage::value_at [dict keys $points] [dict values $points] $t]
+    }
+    return [list $times $values]
+}
+
+# The tt waveform's shape: in the band at 15.5 ns, 0.7 mV past the final value at 18 ns, back at 21.2 ns
+proc underdamped {sign} {
+    set band 195e-6
+    set final [expr {$sign * 0.5}]
+    knots [dict create 0 [expr {-$final}] 15.5e-9 [expr {$final - $sign * $band}] \
+               18e-9 [expr {$final + $sign * 0.7e-3}] 21.2e-9 [expr {$final + $sign * $band}] \
+               30e-9 $final 60e-9 $final] 10e-12 60e-9
+}
+
+test settle-5 {an overshoot counts until its last exit from the band, not the first entry} -body {
+    lassign [underdamped 1] times values
+    format %.2f [expr {1e9 * [stage::settle_time $times $values 0 60e-9 195e-6]}]
+} -result 21.20
+
+test settle-6 {a falling step with an undershoot gives the same last exit} -body {
+    lassign [underdamped -1] times values
+    format %.2f [expr {1e9 * [stage::settle_time $times $values 0 60e-9 195e-6]}]
+} -result 21.20
+
+test settle-7 {an overshoot that stays inside the band settles at the first entry} -body {
+    lassign [knots [dict create 0 -0.5 15.5e-9 0.499805 18e-9 0.5001 30e-9 0.5 60e-9 0.5] 10e-12 60e-9] times values
+    format %.2f [expr {1e9 * [stage::settle_time $times $values 0 60e-9 195e-6]}]
+} -result 15.50
+
 test settle-4 {an empty window fails} -body {
     lassign [exponential -0.5 0.5 3e-9 10e-12 100e-9] times values
     stage::settle_time $times $values 50e-9 50e-9 195e-6
