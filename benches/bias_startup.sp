@@ -1,52 +1,57 @@
-Jasra bias start-up from a supply ramp
+Jasra bias start-up from a supply ramp, from empty capacitors
 
-.param vcm=0.75 vcmi=0.95 ramp=1u
+.param vcm=0.75 vcmi=0.95 vref=0.25 ramp=1u
 .csparam ramp_end={ramp}
 
 * SUPPLY RAMP AND REFERENCES
+* The references follow the supply, so every node and capacitor starts at 0 V with no .ic.
 vsupply vdd 0 pwl(0 0 {ramp} {vdd})
-vvcm vcm 0 {vcm}
-vvcmi vcmi 0 {vcmi}
+bvcm vcm 0 v = {vcm / vdd} * v(vdd)
+bvcmi vcmi 0 v = {vcmi / vdd} * v(vdd)
+bvrefp vrefp 0 v = {(vcm + vref) / vdd} * v(vdd)
+bvrefn vrefn 0 v = {(vcm - vref) / vdd} * v(vdd)
 
-* PHASES, 10 MHZ, 1 NS NON-OVERLAP, FOLLOWING THE SUPPLY
-* Bias currents are judged as means over each clock period, since switch charge on vbcm gives edge spikes.
-vphase1 unit1 0 pulse(0 1 0.5n 0.2n 0.2n 48.6n 100n)
-vphase2 unit2 0 pulse(0 1 50.5n 0.2n 0.2n 48.6n 100n)
-bp1 p1s 0 v = v(vdd) * v(unit1)
-bp1b p1bs 0 v = v(vdd) * (1 - v(unit1))
-bp2 p2s 0 v = v(vdd) * v(unit2)
-bp2b p2bs 0 v = v(vdd) * (1 - v(unit2))
-rp1 p1s p1 50
-rp1b p1bs p1b 50
-rp2 p2s p2 50
-rp2b p2bs p2b 50
+* CLOCK, 10 MHZ, FOLLOWING THE SUPPLY
+* Phase 1 is the clock's high half.
+vunit unit 0 pulse(1 0 50n 0.2n 0.2n 49.8n 100n)
+bclock clocksource 0 v = v(vdd) * v(unit)
+rclock clocksource clock 100
+xphase vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb phasegen
 
-* DEVICE UNDER TEST
+* STAGE AT MID-SCALE, D = 0
+rsourcep vcm vinp 500
+rsourcen vcm vinn 500
 xbias vdd 0 vbn vbp vcn vcp vbcm bias
-xota vdd 0 inp inn outp outn cmc vbn vbp vcn vcp ota
+xota vdd 0 xn xp outp outn cmc vbn vbp vcn vcp ota
 xcmfb vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
+xmdac vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p1eb p2 p2b
++ 0 vdd 0 vdd p2 p2b mdac
 
-* INPUTS AT VCMI, LOAD AT CAP HIGH
-rsourcep vcmi inp 500
-rsourcen vcmi inn 500
-cloadp outp 0 2.2p
-cloadn outn 0 2.2p
-
-* CMFB CAPS AT THEIR SETTLED CHARGE
-.ic v(outp)=0.75 v(outn)=0.75 v(cmc)=0.70
+* NEXT-STAGE LOAD
+* A second mdac on the swapped phases. In our phase 2 its summing nodes reach vcmi through its own
+* top-plate switch. In our phase 1 it amplifies a zero residue, its outputs held at vcm and its summing
+* nodes at vcmi by an ideal switch that stands in for its amplifier.
+xload vdd 0 outp outn vrefp vrefn vcm vcmi loadxp loadxn loutp loutn p2 p2b p2e p2eb p1 p1b
++ 0 vdd 0 vdd p1 p1b mdac
+rloutp vcm loutp 2k
+rloutn vcm loutn 2k
+sholdp loadxp vcmi p1 0 nextamp
+sholdn loadxn vcmi p1 0 nextamp
+.model nextamp sw vt=0.8 vh=0.05 ron=10 roff=1e12
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 
-save v(outp) v(outn) v(unit2)
+* Bias currents are judged as means over each clock period, since switch charge on vbcm gives edge spikes.
+save v(outp) v(outn) v(p2) v(vdd)
 + @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm13.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xm16.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
 + @m.xota.xm3.msky130_fd_pr__nfet_01v8[id] @m.xota.xm4.msky130_fd_pr__pfet_01v8[id]
 + @m.xota.xm10.msky130_fd_pr__nfet_01v8[id]
-tran 1n 12u
+tran 1n 8u
 
 let core = @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
 let vbn_branch = @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
@@ -58,7 +63,7 @@ let tail = @m.xota.xm3.msky130_fd_pr__nfet_01v8[id]
 let source = @m.xota.xm4.msky130_fd_pr__pfet_01v8[id]
 let sink = @m.xota.xm10.msky130_fd_pr__nfet_01v8[id]
 let out_cm = (v(outp) + v(outn)) / 2
-let phase2 = v(unit2)
+let phase2 = v(p2) gt (0.5 * v(vdd))
 echo "ramp_end = $&ramp_end" > ramp.txt
 wrdata currents.txt core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink out_cm phase2
 .endc

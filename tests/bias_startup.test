@@ -85,11 +85,63 @@ test bias_startup-10 {a gate that is never high fails} -body {
 # The case currents rise with a 0.3 us time constant, and the first period whose mean is within 5% ends 1 us after the ramp.
 test bias_startup-11 {figures from a synthetic run} -body {
     bias_startup::main [file join $cases good]
-} -output "startup_us = 1\nout_cm_v = 0.753\nout_cm_error_mv = 3\n"
+} -output "bias_us = 1\ncm_us = 0\nstartup_us = 1\nout_cm_v = 0.753\nout_cm_error_mv = 3\n"
 
 test bias_startup-12 {an output CM 15 mV high is reported as 15 mV} -body {
     bias_startup::main [file join $cases cm_off]
 } -output "*out_cm_v = 0.765\nout_cm_error_mv = 15\n" -match glob
+
+# The good case with its output CM replaced: 0.3 V low at the ramp's end, closing by a quarter a period
+proc slow_cm_case {name} {
+    set folder [makeDirectory $name]
+    file copy -force [file join $::cases good ramp.txt] $folder
+    set input [open [file join $::cases good currents.txt]]
+    set output [open [file join $folder currents.txt] w]
+    puts $output [gets $input]
+    while {[gets $input line] >= 0} {
+        set fields [regexp -all -inline {\S+} $line]
+        set periods [expr {max(0.0, floor(([lindex $fields 0] - 1e-6) / 100e-9))}]
+        lset fields 10 [format %.6e [expr {0.75 - 0.3 * 0.75 ** $periods}]]
+        puts $output [join $fields " "]
+    }
+    close $input
+    close $output
+    return $folder
+}
+
+test bias_startup-14 {gated ends are the last high sample of each interval} -body {
+    bias_startup::gated_ends {0 1 2 3 4 5 6} {10 11 12 13 14 15 16} {0 1 1 0 1 1 0}
+} -result {{2 5} {12 15}}
+
+test bias_startup-15 {gated ends of unequal vectors fail} -body {
+    bias_startup::gated_ends {0 1 2} {10 11} {0 1 1}
+} -returnCodes error -match glob -result {*unequal*}
+
+test bias_startup-16 {band entry after the last sample outside, from below} -body {
+    format %.3g [bias_startup::band_entry {1.05e-6 1.15e-6 1.25e-6 1.35e-6 1.45e-6} \
+                     {0.5 0.7 0.739 0.748 0.7496} 1e-6 0.75 0.01]
+} -result 3.5e-07
+
+test bias_startup-17 {an overshoot that leaves the band again counts until its last exit} -body {
+    format %.3g [bias_startup::band_entry {1.05e-6 1.15e-6 1.25e-6 1.35e-6 1.45e-6} \
+                     {1.0 0.73 0.755 0.762 0.751} 1e-6 0.75 0.01]
+} -result 4.5e-07
+
+test bias_startup-18 {samples before the ramp's end do not count} -body {
+    bias_startup::band_entry {0.5e-6 1.05e-6 1.15e-6} {0.0 0.751 0.749} 1e-6 0.75 0.01
+} -result 0.0
+
+test bias_startup-19 {a common mode never inside the band gets the whole run after the ramp} -body {
+    format %.3g [bias_startup::band_entry {1.05e-6 2e-6 3e-6} {0.70 0.72 0.73} 1e-6 0.75 0.01]
+} -result 2e-06 -errorOutput "*still*" -match glob
+
+test bias_startup-20 {a common mode slower than the currents sets the start-up time} -setup {
+    set folder [slow_cm_case cm_slow]
+} -body {
+    bias_startup::main $folder
+} -cleanup {
+    removeDirectory cm_slow
+} -output "bias_us = 1\ncm_us = 1.28\nstartup_us = 1.28\n*" -match glob
 
 test bias_startup-13 {a missing run fails} -body {
     bias_startup::main [file join $cases no_such_run]

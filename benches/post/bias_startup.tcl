@@ -5,6 +5,7 @@ namespace eval bias_startup {
     variable window 1e-6       ;# s, end of the run that defines the final value
     variable floor 1e-6        ;# A, a final current below this never started
     variable vcm 0.75
+    variable cm_band 0.010     ;# V, output CM against vcm at the end of each amplify phase
     variable period 100e-9     ;# s, clock period
     variable currents {core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink}
 }
@@ -97,6 +98,64 @@ proc bias_startup::last_gated {values gate} {
     return $found
 }
 
+# Times and values at the last sample of each interval where the gate is high
+proc bias_startup::gated_ends {time values gate} {
+    if {[llength $time] != [llength $values] || [llength $time] != [llength $gate]} {
+        error "time, values and gate are of unequal length"
+    }
+    set ends {}
+    set kept {}
+    set previous {}
+    foreach t $time v $values g $gate {
+        if {$g > 0.5} {
+            set previous [list $t $v]
+        } elseif {$previous ne {}} {
+            lappend ends [lindex $previous 0]
+            lappend kept [lindex $previous 1]
+            set previous {}
+        }
+    }
+    if {$previous ne {}} {
+        lappend ends [lindex $previous 0]
+        lappend kept [lindex $previous 1]
+    }
+    if {![llength $ends]} {
+        error "gate is never high"
+    }
+    return [list $ends $kept]
+}
+
+# Time after start until the samples stay within band of center. A value still outside at the last
+# sample gets the whole run after start, a lower bound, as a current that never settles does.
+proc bias_startup::band_entry {times values start center band} {
+    set settled {}
+    set outside 0
+    set last {}
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        set last $t
+        if {abs($v - $center) > $band} {
+            set outside 1
+            set settled {}
+        } elseif {$settled eq {}} {
+            set settled $t
+        }
+    }
+    if {$last eq {}} {
+        error "no sample after the ramp"
+    }
+    if {$settled eq {}} {
+        puts stderr [format "still %.3g from %.3g at %.3g s" [expr {$v - $center}] $center $last]
+        return [expr {$last - $start}]
+    }
+    if {!$outside} {
+        return 0.0
+    }
+    return [expr {$settled - $start}]
+}
+
 proc bias_startup::read_ramp_end {path} {
     if {![file exists $path]} {
         error "ramp file $path is missing"
@@ -116,6 +175,7 @@ proc bias_startup::main {folder} {
     variable window
     variable floor
     variable vcm
+    variable cm_band
     variable period
     set start [read_ramp_end [file join $folder ramp.txt]]
     set data [wave::read [file join $folder currents.txt]]
@@ -126,7 +186,13 @@ proc bias_startup::main {folder} {
         set settle [settle_time $ends $means $start $tolerance $window $floor]
         set worst [expr {max($worst, $settle)}]
     }
-    wave::figure startup_us [expr {1e6 * $worst}]
+
+    # OUTPUT COMMON MODE AT THE END OF EACH AMPLIFY PHASE
+    lassign [gated_ends $time [dict get $data out_cm] [dict get $data phase2]] ends levels
+    set cm_settle [band_entry $ends $levels $start $vcm $cm_band]
+    wave::figure bias_us [expr {1e6 * $worst}]
+    wave::figure cm_us [expr {1e6 * $cm_settle}]
+    wave::figure startup_us [expr {1e6 * max($worst, $cm_settle)}]
     set cm [last_gated [dict get $data out_cm] [dict get $data phase2]]
     wave::figure out_cm_v $cm
     wave::figure out_cm_error_mv [expr {1e3 * abs($cm - $vcm)}]
