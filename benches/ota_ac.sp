@@ -6,12 +6,18 @@ Jasra OTA open-loop gain, chord gain and output common mode
 vsupply vdd 0 {vdd}
 vvcm vcm 0 {vcm}
 vvcmi vcmi 0 {vcmi}
+vvrefp vrefp 0 {vcm + 0.25}
+vvrefn vrefn 0 {vcm - 0.25}
 
 * AMPLIFY PHASE HELD STATIC
 vp1 p1 0 0
 vp1b p1b 0 {vdd}
+vp1e p1e 0 0
+vp1eb p1eb 0 {vdd}
 vp2 p2 0 {vdd}
 vp2b p2b 0 0
+vp2e p2e 0 {vdd}
+vp2eb p2eb 0 0
 
 * DEVICE UNDER TEST
 xbias vdd 0 vbn vbp vcn vcp vbcm bias
@@ -25,9 +31,53 @@ edriven sn vcmi vd 0 -0.5
 rsourcep sp inp 500
 rsourcen sn inn 500
 
-* LOAD, CL EFFECTIVE AT CAP HIGH
-cloadp outp 0 2.2p
-cloadn outn 0 2.2p
+* NEXT STAGE SAMPLING OUR OUTPUTS, PHASES SWAPPED
+* Its caps hang on our outputs through its bootstrapped input switches, and its summing nodes reach
+* vcmi through its own top-plate switch. Its outputs are reset to vcm.
+xload vdd 0 outp outn vrefp vrefn vcm vcmi loadxp loadxn loadoutp loadoutn p2 p2b p2e p2eb p1 p1b
++ 0 vdd 0 vdd 0 vdd mdac
+rloadoutp loadoutp vcm 1g
+rloadoutn loadoutn vcm 1g
+
+* BOOTSTRAP CHARGE
+* A boosted gate floats at DC, so the operating point would leave the load's switches nearly off. Each
+* boost capacitor gets a source across it, set from the clocked copy below. The 100 kOhm is low because
+* the boosted node leaks up to 15 nA at 125 C.
+rholdinp xload.inp_top holdinp 100k
+vholdinp holdinp xload.inp_bottom dc 0
+rholdinn xload.inn_top holdinn 100k
+vholdinn holdinn xload.inn_bottom dc 0
+rholdtop xload.top_top holdtop 100k
+vholdtop holdtop xload.top_bottom dc 0
+rholdreset xload.reset_top holdreset 100k
+vholdreset holdreset xload.reset_bottom dc 0
+rholdflipp xload.flipp_top holdflipp 100k
+vholdflipp holdflipp xload.flipp_bottom dc 0
+rholdflipn xload.flipn_top holdflipn 100k
+vholdflipn holdflipn xload.flipn_bottom dc 0
+rholdhighp xload.highp_top holdhighp 100k
+vholdhighp holdhighp xload.highp_bottom dc 0
+rholdhighn xload.highn_top holdhighn 100k
+vholdhighn holdhighn xload.highn_bottom dc 0
+rholdzero xload.zero_top holdzero 100k
+vholdzero holdzero xload.zero_bottom dc 0
+
+* CLOCKED COPY
+* The same load on the real phase generator, its inputs at vcm, run for two clock periods. Phase 1 is
+* the clock's high half. The copy has supplies of its own, which are turned off after its transient,
+* because its floating boost nodes made every point of the DC sweep fall back to gmin stepping.
+vcopysupply copyvdd 0 {vdd}
+vcopycm copycm 0 {vcm}
+vcopycmi copycmi 0 {vcmi}
+vcopyrefp copyrefp 0 {vcm + 0.25}
+vcopyrefn copyrefn 0 {vcm - 0.25}
+vclock clocksource 0 pulse({vdd} 0 50n 0.2n 0.2n 49.8n 100n)
+rclock clocksource clock 100
+xcopyphase copyvdd 0 clock copyp1 copyp1b copyp1e copyp1eb copyp2 copyp2b copyp2e copyp2eb phasegen
+xcopyload copyvdd 0 copycm copycm copyrefp copyrefn copycm copycmi copyloadxp copyloadxn copyloadoutp
++ copyloadoutn copyp2 copyp2b copyp2e copyp2eb copyp1 copyp1b 0 copyvdd 0 copyvdd 0 copyvdd mdac
+rcopyloadoutp copyloadoutp copycm 2k
+rcopyloadoutn copyloadoutn copycm 2k
 
 * CM LOOP CLOSED AT DC ONLY
 * The (vbcm - vcm) offset gives cmc the balance the switched-capacitor loop reaches. The output average is
@@ -44,7 +94,26 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
+* BOOST VOLTAGES FROM THE CLOCKED COPY, IN ITS SECOND SAMPLING PHASE
+foreach name inp inn top reset flipp flipn highp highn zero
+  save v(xcopyload.{$name}_top) v(xcopyload.{$name}_bottom)
+end
+tran 1n 200n
+foreach name inp inn top reset flipp flipn highp highn zero
+  let across = v(xcopyload.{$name}_top) - v(xcopyload.{$name}_bottom)
+  let hold_$name = 0
+  meas tran hold_$name avg across from=155n to=195n
+  let value = hold_$name
+  alter vhold$name dc = $&value
+end
+foreach source vcopysupply vcopycm vcopycmi vcopyrefp vcopyrefn
+  alter $source dc = 0
+end
+delete all
+
 op
+let ron_loadin_ohm = 1 / @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
+echo "ron_loadin_ohm = $&ron_loadin_ohm"
 let out_cm = (v(outp) + v(outn)) / 2
 let bias_vbcm = v(vbcm)
 let cmc_op = v(cmc)
@@ -55,7 +124,8 @@ let gain_re = real(v(outp) - v(outn))
 let gain_im = imag(v(outp) - v(outn))
 wrdata ac.txt gain_re gain_im
 
-dc vdiff -4m 4m 4u
+* 25 uV steps give the chord gain within 0.02 dB of 4 uV steps at tt (72.19 dB), in a sixth of the time
+dc vdiff -4m 4m 25u
 let out_diff = v(outp) - v(outn)
 let out_cm_dc = (v(outp) + v(outn)) / 2
 wrdata dc.txt out_diff out_cm_dc

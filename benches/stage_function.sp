@@ -33,12 +33,16 @@ rinn sinn vinn 500
 xstage vdd 0 clk vinp vinn vrefp vrefn vcm vcmi voutp voutn dhi dlo p1 p1b p1e p1eb p2 p2b p2e p2eb jasra
 
 * NEXT-STAGE LOAD
-* A second mdac on the swapped phases, its summing nodes at vcmi where its amplifier would hold them.
-* In our phase 1 it amplifies a zero residue: caps to vcm and outputs held at vcm.
-xload vdd 0 voutp voutn vrefp vrefn vcm vcmi vcmi vcmi loutp loutn p2 p2b p2e p2eb p1 p1b
+* A second mdac on the swapped phases. In our phase 2 its summing nodes reach vcmi through its own
+* top-plate switch. In our phase 1 it amplifies a zero residue: caps to vcm, outputs held at vcm, and
+* its summing nodes held at vcmi by an ideal switch that stands in for its amplifier.
+xload vdd 0 voutp voutn vrefp vrefn vcm vcmi loadxp loadxn loutp loutn p2 p2b p2e p2eb p1 p1b
 + 0 vdd 0 vdd p1 p1b mdac
 rloutp vcm loutp 2k
 rloutn vcm loutn 2k
+sholdp loadxp vcmi p1 0 nextamp
+sholdn loadxn vcmi p1 0 nextamp
+.model nextamp sw vt=0.8 vh=0.05 ron=10 roff=1e12
 
 * CMFB START
 * The sense caps start at their settled charge, cmc at vbcm with the outputs at vcm. The operating point

@@ -7,8 +7,10 @@
 * Phase 1 is the clock's high half (50 ns); phase 2 is stretched to 90 ns so the residue is final.
 .param tsample=50n tamplify=90n tperiod={tsample+tamplify}
 .param level_cm=0.75 level_cmi=0.95 half_ref=0.25
-* Next-stage caps are preset beyond full scale, opposite to the coming residue, so the output travels over 1 V
-.param preset=0.55
+* Next-stage caps are preset beyond full scale, opposite to the coming residue, so the output travels over 1 V.
+* The kick reaches the output through the next stage's top-plate switch, which spreads it over about a
+* nanosecond, so the preset is 1.4 V differential (1.1 V gave a 0.95 V step at tt).
+.param preset=0.7
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -33,11 +35,15 @@ rinn sinn vinn 500
 xstage vdd 0 clk vinp vinn vrefp vrefn vcm vcmi voutp voutn dhi dlo p1 p1b p1e p1eb p2 p2b p2e p2eb jasra
 
 * NEXT-STAGE LOAD
-* A second mdac on the swapped phases. Its summing nodes sit at vcmi, where its amplifier would hold them,
-* and in our phase 1 its caps are driven through its own switches to the preset, as its decoder would.
-* The preset sign picks selp or seln, because only the vrefp side of its reference switches is bootstrapped.
-xload vdd 0 voutp voutn lrefp lrefn vcm vcmi vcmi vcmi loutp loutn p2 p2b p2e p2eb p1 p1b
+* A second mdac on the swapped phases. In our phase 2 its summing nodes reach vcmi through its own
+* top-plate switch. In our phase 1 an ideal switch holds them at vcmi in place of its amplifier, and its
+* caps are driven through its own switches to the preset, as its decoder would. The preset sign picks
+* selp or seln, because only the vrefp side of its reference switches is bootstrapped.
+xload vdd 0 voutp voutn lrefp lrefn vcm vcmi loadxp loadxn loutp loutn p2 p2b p2e p2eb p1 p1b
 + lselp lselpb lseln lselnb 0 vdd mdac
+sholdp loadxp vcmi p1 0 nextamp
+sholdn loadxn vcmi p1 0 nextamp
+.model nextamp sw vt=0.8 vh=0.05 ron=10 roff=1e12
 vlrefp lrefp 0 {level_cm+preset}
 vlrefn lrefn 0 {level_cm-preset}
 vsign sign 0 pwl(0 -1 240n -1 241n 1 380n 1 381n -1 520n -1 521n 1)
