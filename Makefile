@@ -66,7 +66,9 @@ run-times:
 # block decks at the locked corners and the crossings, outside CI; the report is kept even when it fails
 crossings: netlists
 	@mkdir -p doc/runs
-	signoff run benches/crossings.toml -j 2 > doc/runs/crossings.txt 2>&1; status=$$?; cat doc/runs/crossings.txt; exit $$status
+	signoff run benches/crossings.toml -j 2 > doc/runs/crossings.txt 2>&1; status=$$?; \
+	  { echo; cat build/signoff/crossings/spec/table.md; } >> doc/runs/crossings.txt 2>&1; \
+	  cat doc/runs/crossings.txt; exit $$status
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
 yield200: netlists

@@ -106,3 +106,78 @@ configuration are named by their row name.
      - stage_function converts inputs 65 mV either side of each nominal threshold and counts
        the conversions whose code differs from the one expected.
      - row function_codes at every corner
+
+Repairs after the review of the first stage
+-------------------------------------------
+
+The review of the first stage found faults in the benches and the sign-off configuration rather
+than in the plan. Each repair below gives the failing case, its severity, the fix and what now
+covers it. Rows R7, R12 and R14 are kept by the lead.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5
+     - ``make``, the first command of the README, failed because signoff refused
+       out_cm_error_mv = 0.298 as a figure that seems to lack its unit's prefix.
+     - high
+     - stage_function, stage_settle and bias_startup list out_cm_error_mv in ``as_printed``,
+       and CI runs both commands of the README.
+     - CI
+   * - R6
+     - The noise estimate counted the next stage's own switches in the amplify term
+       (+0.98e-8 V² at tt, +1.11e-8 V² at ff_cold), and its sampled term read 7 to 8% under
+       2kT(Cs + Cf + Cp)/Cf², because the kit's triode switch gives 0.87 kT/C in .noise.
+     - medium
+     - The amplify term leaves out every device of the next-stage instance, taken from the
+       per-device summary of the phase 2 .noise run. The sampled term is the larger of the
+       .noise figure and the hand formula. The bench prints the OTA-output figure beside the
+       row's figure (DR11).
+     - noise row, and the noise tests with a known answer for each term
+   * - R8
+     - The block checks ran under a runner, parser and judge of the project's own, which
+       duplicated signoff.
+     - medium
+     - The block decks became benches of a crossings configuration with rows of their own,
+       run by signoff at the five locked corners and four crossings (``make crossings``).
+     - crossings run, kept with the run records
+   * - R9
+     - The output reset existed in both mdac and cmfb, the second only because bias_startup
+       had no mdac, and that bench started the CMFB by .ic (DR13).
+     - medium
+     - The CMFB's reset is gone. bias_startup runs the OTA with the mdac and the next stage on
+       phasegen from empty capacitors, and startup_us runs until the bias currents are within
+       5% and the output common mode within 10 mV of vcm.
+     - rows bias_startup and startup_cm, and the start-up tests
+   * - R10
+     - ota_ac and bias_startup loaded the OTA with ideal 2.2 pF capacitors, and stage_settle
+       and stage_function tied the load's summing nodes to vcmi past its 356 Ω top-plate
+       switch.
+     - medium
+     - Every bench loads the OTA with the next stage's mdac on swapped phases, its summing
+       nodes reaching vcmi through its own switch. In its amplify phase an ideal switch stands
+       in for its amplifier. The settling preset grew from 1.1 to 1.4 V differential to keep
+       a 1 V step, and ota_ac sweeps in 25 µV steps.
+     - rows settle_step and dc_gain in both configurations
+   * - R11
+     - The settling tests used first-order steps only, so they could not tell the first
+       entry into the band from the last exit (the tt waveform enters at 15.5 ns and last
+       leaves at 21.2 ns after a 0.7 mV overshoot). The path residue had no limit.
+     - medium
+     - Underdamped known-answer cases in both directions, and a row that holds the path
+       residue to 2.5 mV, half the function row.
+     - settling tests, and the crossings row path_residue
+   * - R13
+     - Pending rows understated their misses: the output common mode under mismatch reached
+       19.2 mV (10 of 40 samples over 10 mV), not 15.4 mV, and three decisions came after p2.
+     - medium
+     - The pending rows give the real extent. The gain error's sigma over the settle_yield
+       samples is a reported figure, and the output common mode under the same samples has
+       a row of its own. Both reuse the settle_yield runs.
+     - rows gain_error_spread and settle_cm_mismatch, and the pending list

@@ -29,12 +29,16 @@ referred to the output in phase 2 as q / Cf. Cs and Cf share one geometry in the
 
 The amplify-phase term is the differential voltage across the next stage's sampling capacitors (bottom plate against top plate), from .noise in phase 2. Every spectrum is integrated from 10 kHz to 100 GHz. The figure is an estimate, since ngspice has no periodic noise analysis. Note that KLU breaks .noise, and signoff runs with the default solver.
 
+The next stage's own switches put their kT/C across its sampling capacitors too, but that noise belongs to the next stage's input budget. The phase 2 run therefore keeps ngspice's per-device summary, and the post script takes out the share of every device under the next-stage instance (xload). The sampled term is the larger of the .noise figure and 2 kT (Cs + Cf + Cp) / Cf^2, because the kit's switch in triode gives only about 0.87 kT/C in .noise. The bench also prints the noise at the OTA output (ota_out_noise_v2), integrated over the same band, beside the row's figure. It includes the OTA noise above about 250 MHz that the next stage's switch resistance keeps off its capacitors.
+
 ## Failures met
 
 - **Phase margin of 5.6 deg at ss_cold.** The flip switch gate sat at 1.39 V in the operating point, because a boosted gate has no DC definition, and at ss, 1.62 V and -40 C that leaves the switch nearly off (unity 24.6 MHz). The boost holds described above fix this. The flip switch now reads 85 Ohm at ss_cold.
 - **Next-stage switches off in both benches.** The same floating gates left the next stage's input, top-plate and reset switches nearly off (top-plate switch gds 6e-12 S). In the noise bench the next stage's top plate followed its bottom plate, so the voltage across its sampling capacitor read low. The holds cover both mdacs.
 - **Boost voltage pulled down by leakage at 125 C.** The first holds used 100 MOhm. The boosted node leaks 2.5 nA (tt) to 15 nA (ff) at 125 C, which lowered the gate by 0.25 V at tt, and the switches read 55 to 160% above the copy. At 100 kOhm the drop is under 2 mV. The leakage flows into the switched node as it does in the stage, and the output CM stays within 4 mV of vcm.
 - **Sampled term counted kT/Cs.** The old phase 1 term took the voltage across Cs and scaled it by (Ctop / Cf)^2. That counts kT/Cs rather than the charge frozen on the top plate and read about twice kT Ctop / Cf^2 per side (7.9e-8 to 9.8e-8 V^2 in all). The charge estimate above replaced it.
+- **Next-stage switches in the amplify term.** The reading across the next stage's sampling capacitors included that stage's own input and top-plate switches, 0.98e-8 V^2 at tt and 1.11e-8 at ff_cold. They belong to the next stage's budget, and the post script now takes out every device of the next-stage instance from the per-device summary.
+- **Sampled term under kT/C.** The frozen-charge figure read 7 to 9% under 2 kT (Cs + Cf + Cp) / Cf^2, because .noise gives the kit's triode switch about 0.87 kT/C. The sampled term is now the larger of the two.
 - **Bench resistors made noise.** A 100 MOhm resistor on a summing node puts kT/Cf of noise on the output below about 2 kHz, part of which lands above the 10 kHz start. Every bench resistor in the noise deck is now noiseless.
 
 ## Results (schematic)
@@ -96,10 +100,21 @@ The amplify-phase term is 3.5 times the budget's 2.5e-8 V^2 at tt and 3.8 times 
 
 The OTA as a whole is 2.9 times its input pair, close to the budget's nf = 3. The input pair itself is about three times the budget's share. Its channel noise (1.8e-8) corresponds to a noise factor near 1.5 rather than 2/3, with β = 0.44 and about 2 pF per side, and its flicker noise from 10 kHz adds 0.8e-8 (L = 0.5 um). The next stage's own switch noise reaches the reading because it is taken across the next stage's sampling capacitor, and it is that stage's kT/C rather than noise of this stage.
 
+## Results after the noise repairs (schematic)
+
+The figures below were made by `signoff sim signoff/jasra.toml noise --corner C --out /tmp/bench/...` for C = tt, ss_hot and ff_cold, on the schematic at 125 C, after the next stage's switches left the amplify term and the sampled term became the larger of the two estimates. They are in V^2, differential and output-referred.
+
+| corner | sampled, .noise | sampled, hand | next-stage switches, left out | amplify phase | out_noise_v2 | at the OTA output |
+|---|---|---|---|---|---|---|
+| tt | 3.28e-8 | 3.56e-8 | 0.98e-8 | 7.61e-8 | 1.12e-7 | 2.23e-7 |
+| ss_hot | 2.84e-8 | 3.11e-8 | 0.90e-8 | 6.04e-8 | 9.15e-8 | 2.04e-7 |
+| ff_cold | 3.82e-8 | 4.12e-8 | 1.11e-8 | 9.30e-8 | 1.34e-7 | 2.59e-7 |
+
+The hand formula is the larger sampled term at every corner, by 8 to 9%. The row is still missed at every corner, by 16% at ss_hot and 70% at ff_cold.
+
 ## Open problems
 
 | case | figure | cause | status |
 |---|---|---|---|
-| noise at 125 C | 9.9e-8 to 1.45e-7 V^2 against 7.9e-8 | amplify-phase term 7.0e-8 to 1.06e-7, mostly OTA channel noise | open, needs less OTA noise (input pair and current-source gm) or more load capacitance, best case ss at 9.9e-8 |
-| next-stage switch noise in the amplify term | about 1e-8 V^2 | read across the next stage's sampling capacitor | open, the reading is kept as the row defines it |
-| bench names inside the mdac | hold and conductance probes use xmdac.*_top, *_bottom and @m device paths | these exist only in the schematic netlist | if the mdac gets a layout, its boost nodes must be labelled and the device checks need --schematic |
+| noise at 125 C | 9.1e-8 to 1.34e-7 V^2 against 7.9e-8 | amplify-phase term 6.0e-8 to 9.3e-8, mostly OTA channel noise | open, needs larger caps and OTA currents, best case ss at 9.1e-8 |
+| bench names inside the mdac | the hold and conductance probes of loop, noise and ota_ac use the mdac instances' *_top and *_bottom nodes and @m device paths | these exist only in the schematic netlist | if the mdac gets a layout, its boost nodes must be labelled and the device checks need --schematic; a bootswitch cell moves them one level down, and the probes must follow |

@@ -1,6 +1,6 @@
 # Stage notes
 
-The stage (spice/jasra.spice) wires the leaf cells as the architecture draws them: phasegen from the bench clock, the bias generator, the sub-converter and decoder on the stage inputs, and the mdac, OTA and CMFB. The OTA's inp is xn and its inn is xp, so the half that samples vinp flips its Cf to voutp. Two benches run the whole stage, both through 500 Ohm per input leg with a second mdac on the swapped phases as the next-stage load.
+The stage (spice/jasra.spice) wires the leaf cells as the architecture draws them: phasegen from the bench clock, the bias generator, the sub-converter and decoder on the stage inputs, and the mdac, OTA and CMFB. The OTA's inp is xn and its inn is xp, so the half that samples vinp flips its Cf to voutp. Two benches run the whole stage, both through 500 Ohm per input leg with a second mdac on the swapped phases as the next-stage load. In our phase 2 the load's summing nodes reach vcmi through its own top-plate switch. In our phase 1 an ideal switch holds them at vcmi in place of the next stage's amplifier, which lies outside the IP.
 
 | bench | clock | conversions | figures |
 |---|---|---|---|
@@ -17,6 +17,8 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 - **Load preset through a plain switch.** The next-stage load was preset through its selp switches alone, with the sign carried by the bench references. Its vrefn-side reference switches are plain NMOS devices meant for 0.5 V, and at ss, 1.62 V and -40 C they could not pass the 1.2 V preset, so the step was 0.96 V. The bench now keeps the load's vrefp port high and its vrefn port low and picks selp or seln by the sign of the preset, as the next stage's own decoder would (step 1.07 V at ss_cold, `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`, schematic).
 - **Step under 1 V after the CMFB change.** With the preset at 0.9 V differential the step read 0.98 V at tt after the CMFB's refresh caps moved to phase 1 (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0`, schematic), below the settle_step row. The preset is now 1.1 V differential, which gives 1.05 to 1.16 V over the corners (same command at each corner, schematic).
 
+- **Load top plates tied to vcmi.** The next-stage mdac had its summing nodes on vcmi, which skipped its top-plate switch (356 Ohm at tt). The load now has summing nodes of its own. Its kick at the start of phase 2 then reaches our output through that switch over about a nanosecond, and the step fell to 0.95 V at tt with the 1.1 V preset (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 2`, schematic). The preset is now 1.4 V differential, which gives 1.12 V at tt and 1.16 V at ss_cold (`--samples 0` at each corner, schematic). Settling reads 23.9 ns at tt and 35.2 ns at ss_cold, up from 21.2 and 31.5 ns, because the step and the load are now real, so the settle_stretch row (35 ns) is missed at ss_cold.
+- **Start-up without the CMFB's own start.** bias_startup had an OTA with ideal 2.2 pF loads and no mdac, so the CMFB kept an output reset of its own, and the sense caps started at their settled charge by .ic. The CMFB's reset is gone. The bench now runs the bias, OTA, CMFB and mdac with the next-stage mdac on phasegen, with the references following the supply ramp and no .ic, so every capacitor starts empty. startup_us is the later of the bias currents within 5% of their final means and the output common mode at the end of each amplify phase within 10 mV of vcm. It reads 1.4 us at tt (common mode 1.2 us) and 2.2 us at ss_cold (2.1 us) (`signoff sim signoff/jasra.toml bias_startup --corner C`, schematic). One run takes about 2 minutes.
 - **Output common mode off by up to 136 mV.** The first switched-capacitor CMFB refreshed its sense caps slowly against the gate capacitance on cmc, and the operating point started them 0.15 V off at ss_cold, so stage_function read 136 mV of CM error there. The CMFB now resets cmc to vbcm in phase 1 and the vbcm replica runs at 2/13 of a branch (amplifier core notes).
 - **Settling set by the common mode.** At ss_hot the differential residue was in its band after about 25 ns, but the output CM dipped 45 mV during the step and the residue followed its slow recovery, so settle_ns read 53.4. The cause was vcp, which the cascode gates kicked while the pair slewed. The vcp branch now runs at 40 uA with 5 pF to vdd, and settle_ns is 22.7 at ss_hot (amplifier core notes).
 
