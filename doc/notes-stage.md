@@ -17,12 +17,15 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 - **Load preset through a plain switch.** The next-stage load was preset through its selp switches alone, with the sign carried by the bench references. Its vrefn-side reference switches are plain NMOS devices meant for 0.5 V, and at ss, 1.62 V and -40 C they could not pass the 1.2 V preset, so the step was 0.96 V. The bench now keeps the load's vrefp port high and its vrefn port low and picks selp or seln by the sign of the preset, as the next stage's own decoder would (step 1.07 V at ss_cold, `signoff sim signoff/jasra.toml stage_settle --corner ss_cold --samples 0`, schematic).
 - **Step under 1 V after the CMFB change.** With the preset at 0.9 V differential the step read 0.98 V at tt after the CMFB's refresh caps moved to phase 1 (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0`, schematic), below the settle_step row. The preset is now 1.1 V differential, which gives 1.05 to 1.16 V over the corners (same command at each corner, schematic).
 
-- **Load top plates tied to vcmi.** The next-stage mdac had its summing nodes on vcmi, which skipped its top-plate switch (356 Ohm at tt). The load now has summing nodes of its own. Its kick at the start of phase 2 then reaches our output through that switch over about a nanosecond, and the step fell to 0.95 V at tt with the 1.1 V preset (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 2`, schematic). The preset is now 1.4 V differential, which gives 1.12 V at tt and 1.16 V at ss_cold (`--samples 0` at each corner, schematic). Settling reads 23.9 ns at tt and 35.2 ns at ss_cold, up from 21.2 and 31.5 ns, because the step and the load are now real, so the settle_stretch row (35 ns) is missed at ss_cold.
+- **Load top plates tied to vcmi.** The next-stage mdac had its summing nodes on vcmi, which skipped its top-plate switch (356 Ohm at tt, 713 Ohm at ss_hot). The load now has summing nodes of its own. Its kick at the start of phase 2 then reaches our output through that switch over one to two nanoseconds, and the OTA answers it before it is whole. The step fell to 0.95 V at tt with the 1.1 V preset (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 2`, schematic). At 1.4 V differential, the largest preset that the load's low reference allows, the step is 1.12 V at tt, 1.16 V at ss_cold and 1.19 V at ff_cold, but 0.96 V at ss_hot and 0.69 V at ss_hot_rlow, where the faster OTA cuts the kick short (`--samples 0` at each corner, schematic). The excursion no longer shows the charge that the OTA moves, so settle_step stays pending until the guard gets another stimulus.
+- **Settling slower with the real load.** With the load's top plates on their own switch, the output common mode dips to 0.72 V at the start of phase 2 at ss_hot and recovers over about 30 ns, and the last half millivolt of the residue follows it. settle_ns is now 23.9 ns at tt, 34.7 ns at ss_hot, 35.2 ns at ss_cold, 18.3 ns at ff_cold and 22.0 ns at ss_hot_rlow, against 21.2, 22.6, 31.5, 17.4 and 18.6 ns with the tied load (the README table, and the earlier deck at ss_hot and ss_hot_rlow, schematic). The settle row (45 ns) holds, and the settle_stretch row (35 ns) is missed at ss_cold.
 - **Start-up without the CMFB's own start.** bias_startup had an OTA with ideal 2.2 pF loads and no mdac, so the CMFB kept an output reset of its own, and the sense caps started at their settled charge by .ic. The CMFB's reset is gone. The bench now runs the bias, OTA, CMFB and mdac with the next-stage mdac on phasegen, with the references following the supply ramp and no .ic, so every capacitor starts empty. startup_us is the later of the bias currents within 5% of their final means and the output common mode at the end of each amplify phase within 10 mV of vcm. It reads 1.4 us at tt (common mode 1.2 us) and 2.2 us at ss_cold (2.1 us) (`signoff sim signoff/jasra.toml bias_startup --corner C`, schematic). One run takes about 2 minutes.
 - **Output common mode off by up to 136 mV.** The first switched-capacitor CMFB refreshed its sense caps slowly against the gate capacitance on cmc, and the operating point started them 0.15 V off at ss_cold, so stage_function read 136 mV of CM error there. The CMFB now resets cmc to vbcm in phase 1 and the vbcm replica runs at 2/13 of a branch (amplifier core notes).
 - **Settling set by the common mode.** At ss_hot the differential residue was in its band after about 25 ns, but the output CM dipped 45 mV during the step and the residue followed its slow recovery, so settle_ns read 53.4. The cause was vcp, which the cascode gates kicked while the pair slewed. The vcp branch now runs at 40 uA with 5 pF to vdd, and settle_ns is 22.7 at ss_hot (amplifier core notes).
 
 ## Open
 
-- **Gain error at tt, 1.62 V, 125 C.** gain_error_pct is 0.104 at that point, which only the settling yield row visits (`signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`, schematic). It is within 0.1% at the four corners.
-- **Output CM under mismatch.** In ten fixed-seed mismatch samples at the same point out_cm_error_mv reaches 15.4 (9.9 at ss_hot), where the settle_cm row judges only the nominal runs (`--samples 10` on the same command, schematic).
+- **Gain error at 1.62 V and 125 C.** Over the 40 mismatch samples of the yield row gain_error_pct averages 0.1045% at tt (28 of 40 over 0.1%) and 0.089% at ss_hot (2 of 40), with a sigma of 0.009% at both. The gain_error row holds the stage without mismatch at the five corners, and the spread is the reported row gain_error_spread. At ss_hot_rlow the stage without mismatch reads 0.149%, with dc_gain short there too.
+- **Output CM under mismatch.** In the same samples out_cm_error_mv reaches 19.5 mV at tt (10 of 40 over 10 mV) and 22.9 mV at ss_hot (8 of 40), where the nominal runs read 0.4 and 3.3 mV. The row settle_cm_mismatch holds every sample to 10 mV.
+
+These figures come from `signoff sim signoff/jasra.toml stage_settle --corner tt,ss_hot -j 2`, 40 samples at each corner (schematic), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
