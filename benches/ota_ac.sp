@@ -124,7 +124,7 @@ let gain_re = real(v(outp) - v(outn))
 let gain_im = imag(v(outp) - v(outn))
 wrdata ac.txt gain_re gain_im
 
-* 25 uV steps give the chord gain within 0.02 dB of 4 uV steps at tt (72.19 dB), in a sixth of the time
+* 25 uV steps give the chord gain within 0.02 dB of 4 uV steps at tt (72.19 dB) with a sixth of the points
 dc vdiff -4m 4m 25u
 let out_diff = v(outp) - v(outn)
 let out_cm_dc = (v(outp) + v(outn)) / 2

@@ -18,7 +18,7 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 - **Step under 1 V after the CMFB change.** With the preset at 0.9 V differential the step read 0.98 V at tt after the CMFB's refresh caps moved to phase 1 (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0`, schematic), below the settle_step row. The preset is now 1.1 V differential, which gives 1.05 to 1.16 V over the corners (same command at each corner, schematic).
 
 - **Load top plates tied to vcmi.** The next-stage mdac had its summing nodes on vcmi, which skipped its top-plate switch (356 Ohm at tt, 713 Ohm at ss_hot). The load now has summing nodes of its own. Its kick at the start of phase 2 then reaches our output through that switch over one to two nanoseconds, and the OTA answers it before it is whole. The step fell to 0.95 V at tt with the 1.1 V preset (`signoff sim signoff/jasra.toml stage_settle --corner tt --samples 2`, schematic). At 1.4 V differential, the largest preset that the load's low reference allows, the step is 1.12 V at tt, 1.16 V at ss_cold and 1.19 V at ff_cold, but 0.96 V at ss_hot and 0.69 V at ss_hot_rlow, where the faster OTA cuts the kick short (`--samples 0` at each corner, schematic). The excursion no longer shows the charge that the OTA moves, so settle_step stays pending until the guard gets another stimulus.
-- **Settling slower with the real load.** With the load's top plates on their own switch, the output common mode dips to 0.72 V at the start of phase 2 at ss_hot and recovers over about 30 ns, and the last half millivolt of the residue follows it. settle_ns is now 23.9 ns at tt, 34.7 ns at ss_hot, 35.2 ns at ss_cold, 18.3 ns at ff_cold and 22.0 ns at ss_hot_rlow, against 21.2, 22.6, 31.5, 17.4 and 18.6 ns with the tied load (the README table, and the earlier deck at ss_hot and ss_hot_rlow, schematic). The settle row (45 ns) holds, and the settle_stretch row (35 ns) is missed at ss_cold.
+- **Settling slower with the real load.** With the load's top plates on their own switch, the output common mode dips to 0.72 V at the start of phase 2 at ss_hot and recovers over about 30 ns, and the last half millivolt of the residue follows it. settle_ns is now 23.9 ns at tt, 34.7 ns at ss_hot, 35.2 ns at ss_cold, 18.3 ns at ff_cold and 22.0 ns at ss_hot_rlow, against 21.2, 22.6, 31.5, 17.4 and 18.6 ns with the tied load (the Results section of the README, and the earlier deck at ss_hot and ss_hot_rlow, schematic). The settle row (45 ns) holds, and the settle_stretch row (35 ns) is missed at ss_cold.
 - **Start-up without the CMFB's own start.** bias_startup had an OTA with ideal 2.2 pF loads and no mdac, so the CMFB kept an output reset of its own, and the sense caps started at their settled charge by .ic. The CMFB's reset is gone. The bench now runs the bias, OTA, CMFB and mdac with the next-stage mdac on phasegen, with the references following the supply ramp and no .ic, so every capacitor starts empty. startup_us is the later of the bias currents within 5% of their final means and the output common mode at the end of each amplify phase within 10 mV of vcm. It reads 1.4 us at tt (common mode 1.2 us) and 2.2 us at ss_cold (2.1 us) (`signoff sim signoff/jasra.toml bias_startup --corner C`, schematic). One run takes about 2 minutes.
 - **Output common mode off by up to 136 mV.** The first switched-capacitor CMFB refreshed its sense caps slowly against the gate capacitance on cmc, and the operating point started them 0.15 V off at ss_cold, so stage_function read 136 mV of CM error there. The CMFB now resets cmc to vbcm in phase 1 and the vbcm replica runs at 2/13 of a branch (amplifier core notes).
 - **Settling set by the common mode.** At ss_hot the differential residue was in its band after about 25 ns, but the output CM dipped 45 mV during the step and the residue followed its slow recovery, so settle_ns read 53.4. The cause was vcp, which the cascode gates kicked while the pair slewed. The vcp branch now runs at 40 uA with 5 pF to vdd, and settle_ns is 22.7 at ss_hot (amplifier core notes).
