@@ -37,7 +37,7 @@ set num_threads=1
 
 * WORST ON-RESISTANCE
 * Each switch's Ron is 1 mV over its current. The Cs plate that selp or seln sends to vrefn sees 0.5 V only,
-* so it is judged at 500 mV alone; every other plate is in the loop at every level.
+* so it is judged at 500 mV alone. Every other plate is in the loop at every level.
 set ron_loop = 0
 set ron_vrefn = 0
 foreach sel 1 2 3
