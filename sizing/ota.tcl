@@ -5,10 +5,10 @@ namespace eval ota {
     variable dac_delay 1.5e-9          ;# s, phase 2 edge to reference switches closed
     variable switch_resistance 500.0   ;# ohm, in-loop switch at ss, 1.62 V, -40 C
     variable switch_load 0.31e-12      ;# F, driven by that switch
-    variable cap_unit 0.7e-12          ;# F, Cs and Cf each
-    variable misc_load 0.15e-12        ;# F, CMFB and junctions on each output
+    variable cap_unit 1.3e-12          ;# F, Cs and Cf each
+    variable misc_load 0.25e-12        ;# F, CMFB and junctions on each output
     variable cap_factor {nom 1.0 high 1.114 low 0.886}
-    variable parasitic {nom 0.15e-12 high 0.16e-12 low 0.14e-12}
+    variable parasitic {nom 0.27e-12 high 0.30e-12 low 0.24e-12}
     variable vcm 0.75                  ;# V, output common mode
     variable vcmi 0.95                 ;# V, input common mode
     variable swing 0.25                ;# V, output excursion per leg at full-scale residue

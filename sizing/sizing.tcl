@@ -15,24 +15,26 @@ namespace eval sizing {
         ss_cold  ss -40  1.62 high  0.653 0.679 0.170 0.164
         ff_cold  ff -40  1.98 low   0.984 1.059 0.215 0.196
         ff_hot   ff 125  1.98 low   1.546 1.639 0.363 0.327
+        ss_hot_rlow ss 125 1.62 low 1.484 1.544 0.292 0.296
     }
     variable corner_fields {model temp vdd cap tail source source_drop sink_drop}
 
     # Currents at tt, A
-    variable currents {M1 140e-6 M3 280e-6 M4 290e-6 M6 150e-6 M8 150e-6}
-    variable fixed_sink 100e-6         ;# A at tt in M10, rounded to whole M3 fingers
+    variable currents {M1 260e-6 M3 520e-6 M4 540e-6 M6 280e-6 M8 280e-6}
+    variable fixed_sink 186e-6         ;# A at tt in M10, rounded to whole M3 fingers
 
     variable lengths {M1 0.5 M3 1 M4 2 M6 1 M8 2 M12 1}
     variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M12 nfet}
 
-    # 2 ID/gm targets at ss_hot, V; the stacks keep their gain out to 0.25 V either side of vcm
+    # 2 ID/gm targets at the sizing corner, V; the stacks keep their gain out to 0.25 V either side of vcm.
+    # The constant-gm bias gives the largest overdrive hot with the resistors low, so the sources are sized there.
+    variable sizing_corner ss_hot
     variable vdsat_targets {M3 0.14 M4 0.22 M6 0.22 M8 0.15}
-    variable finger_max 8.0            ;# um
+    variable finger_widths {M1 7.0 M3 8.0 M4 8.0 M6 8.0 M8 8.0 M12 2.0}    ;# um, fixed so that layout follows by count
 
     # The CMFB sink M12 gets a fixed small gate so that its Cgg (150 to 165 fF in the model) stays below the
     # 210 fF sense cap that drives cmc. The rest of the branch then sets its 2 ID/gm, which the headroom check covers.
-    variable cmfb_width 30.0           ;# um
-    variable cmfb_finger 2.0           ;# um
+    variable cmfb_width 48.0           ;# um
 
     variable margin_min 65.0           ;# deg at ff_cold
     variable noise_max 7.9e-8          ;# V^2 at ff, cap low, 125 C
@@ -82,16 +84,11 @@ proc sizing::load_corners {} {
 
 # SIZES
 
-# Rounds a width up to whole 0.05 um fingers of at most finger_max
-proc sizing::fingers {width {even 0} {finger_max {}}} {
-    if {$finger_max eq ""} {
-        set finger_max $sizing::finger_max
-    }
-    set count [expr {max(1, int(ceil($width / $finger_max)))}]
-    if {$even && $count % 2} {
-        incr count
-    }
-    set finger [expr {ceil($width / $count / 0.05 - 1e-9) * 0.05}]
+# Rounds a width up to whole fingers of the device's fixed finger width, the count a multiple of step
+proc sizing::fingers {name width {step 1}} {
+    variable finger_widths
+    set finger [dict get $finger_widths $name]
+    set count [expr {max($step, int(ceil($width / $finger / $step - 1e-9)) * $step)}]
     return [list [format %.2f [expr {$finger * $count}]] $count]
 }
 
@@ -128,7 +125,6 @@ proc sizing::size_sources {corner} {
     variable types
     variable vdsat_targets
     variable cmfb_width
-    variable cmfb_finger
     set sizes {}
 
     # The sinks are not sized from their currents, so the fixed sink's share is left out here
@@ -139,11 +135,11 @@ proc sizing::size_sources {corner} {
         set fit [dict get $corner fits $type $length]
         set current [dict get $branch $name]
         set density [device::density_for $fit [expr {2.0 / $target}]]
-        lassign [fingers [expr {$current / $density}]] width count
+        lassign [fingers $name [expr {$current / $density}]] width count
         dict set sizes $name [list $type $width $length $count]
     }
     dict set sizes M10 [size_fixed_sink $sizes]
-    lassign [fingers $cmfb_width 0 $cmfb_finger] width count
+    lassign [fingers M12 $cmfb_width] width count
     dict set sizes M12 [list [dict get $types M12] $width [dict get $lengths M12] $count]
     return $sizes
 }
@@ -157,8 +153,8 @@ proc sizing::size_input {sizes fits} {
     variable tail_margin_min
     set currents [model_currents $sizes]
     set results {}
-    for {set width 4.0} {$width <= 120.0} {set width [expr {$width * 1.05}]} {
-        lassign [fingers $width 1] rounded count
+    for {set width 8.0} {$width <= 300.0} {set width [expr {$width * 1.05}]} {
+        lassign [fingers M1 $width 4] rounded count
         dict set sizes M1 [list nfet $rounded [dict get $lengths M1] $count]
         set squeezed 0
         dict for {name corner} $fits {
@@ -189,7 +185,8 @@ proc sizing::size_input {sizes fits} {
 
 proc sizing::size {fits} {
     variable lengths
-    set sizes [size_sources [dict get $fits ss_hot]]
+    variable sizing_corner
+    set sizes [size_sources [dict get $fits $sizing_corner]]
     check_split $sizes $fits
     lassign [size_input $sizes $fits] width count
     dict set sizes M1 [list nfet $width [dict get $lengths M1] $count]
@@ -228,8 +225,8 @@ proc sizing::write_sizes {path sizes fits} {
             [dict get $figures gm_ms] $noise [dict get $figures gain_db] [dict get $figures chord_db] \
             [dict get $figures tail_v]]
     }
-    set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
-    lappend lines [format "# headroom at ss_hot: NMOS stack %.3f V (max 0.5), PMOS stack %.3f V (max 0.62)" \
+    set hot [ota::evaluate $sizes [dict get $fits $sizing::sizing_corner] $currents]
+    lappend lines [format "# headroom at $sizing::sizing_corner: NMOS stack %.3f V (max 0.5), PMOS stack %.3f V (max 0.62)" \
         [dict get $hot headroom_n_v] [dict get $hot headroom_p_v]]
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -247,12 +244,13 @@ proc sizing::check {sizes fits} {
     check_split $sizes $fits
     set currents [model_currents $sizes]
     set misses {}
-    set hot [ota::evaluate $sizes [dict get $fits ss_hot] $currents]
+    variable sizing_corner
+    set hot [ota::evaluate $sizes [dict get $fits $sizing_corner] $currents]
     if {[dict get $hot headroom_n_v] > 0.5} {
-        lappend misses [format "NMOS stack needs %.3f V at ss_hot" [dict get $hot headroom_n_v]]
+        lappend misses [format "NMOS stack needs %.3f V at %s" [dict get $hot headroom_n_v] $sizing_corner]
     }
     if {[dict get $hot headroom_p_v] > 0.62} {
-        lappend misses [format "PMOS stack needs %.3f V at ss_hot" [dict get $hot headroom_p_v]]
+        lappend misses [format "PMOS stack needs %.3f V at %s" [dict get $hot headroom_p_v] $sizing_corner]
     }
     foreach name {ss_hot ss_cold} {
         set settle [dict get [ota::evaluate $sizes [dict get $fits $name] $currents] settle_ns]
@@ -269,9 +267,9 @@ proc sizing::check {sizes fits} {
         lappend misses [format "noise %.3g V^2 at ff, cap low, 125 C" $noise]
     }
     if {[dict get $hot gain_db] < $gain_min} {
-        lappend misses [format "gain %.1f dB at ss_hot" [dict get $hot gain_db]]
+        lappend misses [format "gain %.1f dB at %s" [dict get $hot gain_db] $sizing_corner]
     }
-    foreach name {tt ss_hot ss_cold ff_cold} {
+    foreach name {tt ss_hot ss_cold ff_cold ss_hot_rlow} {
         set figures [ota::evaluate $sizes [dict get $fits $name] $currents]
         if {[dict get $figures chord_db] < $chord_min} {
             lappend misses [format "chord gain %.1f dB at %s" [dict get $figures chord_db] $name]

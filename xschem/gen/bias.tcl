@@ -2,12 +2,22 @@ source [file join [file dirname [info script]] sch.tcl]
 
 set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
 
+# OTA currents at tt in uA, as the sizing script designs them; M10 and M12 split the folded branch
+source [file join [file dirname [info script]] .. .. sizing sizing.tcl]
+set design [dict map {name current} $sizing::currents {expr {$current * 1e6}}]
+
 # Replica of an OTA device at its current density and finger width; currents in uA
-proc replica {name current design} {
+proc replica {name current} {
     lassign [dict get $::sizes $name] width length count
-    set scaled [expr {$width * $current / $design}]
+    set scaled [expr {$width * $current / [dict get $::design $name]}]
     set fingers [expr {max(1, round($scaled / ($width / $count)))}]
     return [list [sch::number $scaled] [sch::number $length] $fingers]
+}
+
+# Whole fingers of an OTA device, for the replica of the split sinks
+proc share {name fingers} {
+    lassign [dict get $::sizes $name] width length count
+    return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
 }
 
 proc device {type name size drain gate source body note} {
@@ -43,34 +53,38 @@ device nfet M7 {1 1 1} pc st vss vss "kicks the core mirror on"
 
 # VBN
 device pfet M8 $mirror vbn pc vdd vdd "copy of the core current"
-device nfet M9 [replica M3 10 280] vbn vbn vss vss "M3 density at 10 uA"
+device nfet M9 [replica M3 10] vbn vbn vss vss "M3 density at 10 uA"
 
 # VBP
 device nfet M10 $unit vbp nb vss vss "copy of the core current"
-device pfet M11 [replica M4 10 290] pm vbp vdd vdd "M4 density at 10 uA"
-device pfet M12 [replica M6 10 150] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
+device pfet M11 [replica M4 10] pm vbp vdd vdd "M4 density at 10 uA"
+device pfet M12 [replica M6 10] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
 
 # VCP
 # The M6 and M7 gates couple the folding nodes onto vcp while the pair slews, and the output CM
 # follows any vcp error. Four core currents and C2 keep the kick near 15 mV and its recovery short.
 device nfet M13 {16 2 4} vcp nb vss vss "four core currents, lowers the vcp impedance"
-device pfet M14 [replica M6 40 150] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
+device pfet M14 [replica M6 40] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
 
 # VCN
 device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
-device nfet M16 [replica M8 10 150] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
+device nfet M16 [replica M8 10] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
 # VBCM REPLICA OF ONE OUTPUT BRANCH
-# The replica runs at 2/13 of one branch, so M22 gets two whole fingers of M10. The kit's models
-# give a device of few fingers up to 4% more or less current per width than a wide one. At 1/15
-# that put vbcm 8.8 mV off at ss_cold, and the stage's output CM moves by about twice that.
-set share [expr {2 / 13.0}]
-device pfet M17 [replica M4 [expr {290 * $share}] 290] rf vbp vdd vdd "M4 at 2/13"
-device pfet M18 [replica M6 [expr {290 * $share}] 150] vbcm vcp rf rf "M6 density at the M17 current"
-device nfet M19 [replica M3 [expr {140 * $share}] 280] rs vbn vss vss "half tail at 2/13, drain on rs near the tail voltage"
-device nfet M20 [replica M8 [expr {290 * $share}] 150] vbcm vcn rs vss "M8 density at the M17 current"
-device nfet M21 [replica M12 [expr {150 * $share}] 150] rs vbcm vss vss "M12 at 2/13, its gate is vbcm"
-device nfet M22 [replica M10 [expr {150 * $share}] 150] rs vbn vss vss "M10 at 2/13, two of its fingers"
+# The replica takes two whole fingers of each sink, M10 and M12 having equal counts. The kit's models give
+# a device of few fingers up to 4% more or less current per width than a wide one, and a replica off by
+# a fraction of a finger put vbcm 8.8 mV off at ss_cold, which the stage's output CM doubles.
+set fingers [lindex [dict get $sizes M10] 2]
+if {[lindex [dict get $sizes M12] 2] != $fingers} {
+    error "M10 and M12 need equal finger counts for the vbcm replica"
+}
+set branch [expr {[dict get $design M4] * 2.0 / $fingers}]
+device pfet M17 [replica M4 $branch] rf vbp vdd vdd "M4 at two sink fingers' share"
+device pfet M18 [replica M6 $branch] vbcm vcp rf rf "M6 density at the M17 current"
+device nfet M19 [replica M3 [expr {$branch * [dict get $design M1] / [dict get $design M4]}]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
+device nfet M20 [replica M8 $branch] vbcm vcn rs vss "M8 density at the M17 current"
+device nfet M21 [share M12 2] rs vbcm vss vss "two fingers of M12, its gate is vbcm"
+device nfet M22 [share M10 2] rs vbn vss vss "two fingers of M10"
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"

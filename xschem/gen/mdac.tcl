@@ -12,8 +12,8 @@ foreach port {vdd vss vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e 
 sch::text "CAPACITORS" 0 -200
 set x 0
 foreach side {p n} {
-    sch::mim CS$side $x 0 18.55 x$side bs$side "0.70 pF, same geometry as every CS and CF"
-    sch::mim CF$side [expr {$x + 400}] 0 18.55 x$side bf$side ""
+    sch::mim CS$side $x 0 25.3 x$side bs$side "1.3 pF for kT/C noise, same geometry as every CS and CF"
+    sch::mim CF$side [expr {$x + 400}] 0 25.3 x$side bf$side ""
     incr x 800
 }
 
