@@ -5,7 +5,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/jasra.toml
 CONFIGS := $(wildcard signoff/*.toml)
 
-CELLS := ota cmfb bias mdac comparator ladder decode phasegen
+CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 

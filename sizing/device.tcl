@@ -11,6 +11,12 @@ namespace eval device {
     variable fit_share 0.75            ;# of the weak-inversion peak, when lower than fit_max
     variable fit_min 4.0
     variable columns {id gm gds cgg cjd cgdo}
+
+    # Channel noise: .noise of the same devices at these gate voltages (magnitude), at two frequencies
+    # high enough that 1/f noise is a few percent and falls out of the two-point split
+    variable noise_gates {0.4 0.45 0.5 0.55 0.6 0.65 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.3 1.4 1.5 1.6}
+    variable noise_frequencies {2.5e8 1e9}    ;# Hz
+    variable noise_current_min 1e-7            ;# A, points below it are left out
 }
 
 # Current and gds columns of the twin at one drain voltage
@@ -54,10 +60,11 @@ proc device::gm {params density} {
     return [expr {[dict get $params gm0] * $q / (1.0 + $q / [dict get $params qsat])}]
 }
 
-# Channel thermal noise factor of the charge-sheet model
+# Channel thermal noise factor S_id/(4kT gm), fitted as a + b q/(q + 2); the long-channel charge sheet
+# gives a = 1/2 and b = 1/3, and the kit's devices read about four times that
 proc device::gamma {params density} {
     set q [charge [expr {$density / [dict get $params i0]}]]
-    return [expr {0.5 + $q / (6.0 * ($q + 2.0))}]
+    return [expr {[dict get $params gamma_a] + [dict get $params gamma_b] * $q / ($q + 2.0)}]
 }
 
 # Current density that gives a wanted gm/ID; gm/ID falls monotonically with density
@@ -334,6 +341,159 @@ proc device::vgs_at {sweep density} {
     return [interpolate $sweep vgs $density]
 }
 
+# CHANNEL NOISE
+
+# One deck runs .noise on each device of every length in turn; the drain current is read by a 1 Ohm
+# transresistance, so the output noise is S_id in A^2/Hz
+proc device::write_noise_deck {path models temp {netlist {}}} {
+    variable sweep_width
+    variable sweep_vds
+    variable lengths
+    variable noise_gates
+    variable noise_frequencies
+    set width $sweep_width
+    set junction [format %.4g [expr {$width * 0.29}]]
+    set perimeter [format %.4g [expr {2.0 * ($width + 0.29)}]]
+    set geometry "W=$width nf=1 ad=$junction as=$junction pd=$perimeter ps=$perimeter\
+        nrd=[format %.4g [expr {0.29 / $width}]] nrs=[format %.4g [expr {0.29 / $width}]] sa=0 sb=0 sd=0"
+    set lines [list "* channel noise of nfet_01v8 and pfet_01v8" $models]
+    if {$temp ne ""} {
+        lappend lines ".temp $temp"
+    }
+    if {$netlist ne ""} {
+        lappend lines ".include $netlist"
+    }
+    lappend lines "vgate gn 0 dc 0 ac 1" "egate gp 0 gn 0 -1" "vdn dn 0 $sweep_vds" "vdp dp 0 -$sweep_vds"
+    set runs {}
+    foreach type {nfet pfet} gate {gn gp} drain {dn dp} {
+        set index 0
+        foreach length [dict get $lengths $type] {
+            incr index
+            set name n${type}$index
+            lappend lines "vs$name $drain d$name 0" "x$name d$name $gate 0 0 [instance_name $type] L=$length $geometry" \
+                "h$name o$name 0 vs$name 1"
+            lappend runs [list $type $length $name]
+        }
+    }
+    lassign $noise_frequencies low high
+    lappend lines ".control" "set num_threads=1" "echo channel noise > [noise_name]"
+    foreach run $runs {
+        lassign $run type length name
+        lappend lines "foreach gate $noise_gates" "  alter vgate dc = \$gate" "  op" \
+            "  let gm = @m.x$name.m[instance_name $type]\[gm\]" "  let current = abs(i(vs$name))" \
+            "  echo operating $type $length \$gate \$&gm \$&current >> [noise_name]" \
+            "  noise v(o$name) vgate lin 2 $low $high" "  setplot noise1" "  let low = onoise_spectrum\[0\]" \
+            "  let high = onoise_spectrum\[1\]" "  echo noise $type $length \$gate \$&low \$&high >> [noise_name]" "  destroy all" "end"
+    }
+    lappend lines ".endc" ".end"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc device::noise_name {} {
+    return noise.txt
+}
+
+# Noise points of a noise deck's output: type -> length -> list of {density gm/ID gamma}, thermal part only
+proc device::read_noise {path temp} {
+    variable sweep_width
+    variable noise_frequencies
+    variable noise_current_min
+    if {![file exists $path]} {
+        error "noise file $path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set kt [expr {4.0 * 1.380649e-23 * ($temp + 273.15)}]
+    lassign $noise_frequencies low high
+    set operating {}
+    set result {}
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            operating {
+                if {[llength $fields] != 6} {
+                    error "noise file $path is garbled: '$line'"
+                }
+                set operating [lrange $fields 1 end]
+            }
+            noise {
+                if {[llength $fields] != 6 || [lrange $fields 1 3] ne [lrange $operating 0 2]} {
+                    error "noise file $path is garbled: '$line'"
+                }
+                lassign $operating type length gate gm current
+                lassign [lrange $fields 4 5] spectrum_low spectrum_high
+                foreach value [list $gm $current $spectrum_low $spectrum_high] {
+                    if {![string is double -strict $value]} {
+                        error "noise file $path is garbled: '$value' is not a number"
+                    }
+                }
+                if {$current < $noise_current_min} continue
+                set thermal [expr {($high * $spectrum_high ** 2 - $low * $spectrum_low ** 2) / ($high - $low)}]
+                set points {}
+                if {[dict exists $result $type $length]} {
+                    set points [dict get $result $type $length]
+                }
+                lappend points [list [expr {$current / $sweep_width}] [expr {$gm / $current}] [expr {$thermal / ($kt * $gm)}]]
+                dict set result $type $length $points
+            }
+        }
+    }
+    if {![dict size $result]} {
+        error "noise file $path has no noise points"
+    }
+    return $result
+}
+
+# Least-squares a and b of gamma = a + b q/(q + 2) over the points inside the gm/ID fit's window,
+# with q from the gm/ID fit
+proc device::fit_gamma {params points} {
+    variable fit_max
+    variable fit_share
+    variable fit_min
+    set peak [tcl::mathfunc::max {*}[lmap point $points {lindex $point 1}]]
+    set top [expr {min($fit_max, $fit_share * $peak)}]
+    set points [lmap point $points {
+        set ratio [lindex $point 1]
+        if {$ratio > $top || $ratio < $fit_min} continue
+        set point
+    }]
+    if {[llength $points] < 3} {
+        error "[llength $points] noise points inside the gm/ID window, at least 3 wanted"
+    }
+    set n 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach point $points {
+        lassign $point density ratio gamma
+        set q [charge [expr {$density / [dict get $params i0]}]]
+        set x [expr {$q / ($q + 2.0)}]
+        incr n
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $gamma}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $gamma}]
+    }
+    set spread [expr {$n * $sxx - $sx * $sx}]
+    if {$spread <= 1e-12} {
+        error "noise points do not spread in inversion level"
+    }
+    set slope [expr {($n * $sxy - $sx * $sy) / $spread}]
+    set fitted [dict create gamma_a [expr {($sy - $slope * $sx) / $n}] gamma_b $slope]
+    set worst 0.0
+    foreach point $points {
+        lassign $point density ratio gamma
+        set model [gamma [dict merge $params $fitted] $density]
+        set worst [expr {max($worst, abs($model - $gamma) / $gamma)}]
+    }
+    dict set fitted gamma_error $worst
+    return $fitted
+}
+
 # DECKS
 
 proc device::instance_name {type} {
@@ -465,9 +625,12 @@ proc device::sweep_corner {folder models temp {netlist {}}} {
             file delete [file join $folder [sweep_name $type $length]]
         }
     }
+    file delete [file join $folder [noise_name]]
     set deck [file join $folder sweep.sp]
     write_deck $deck $models $temp $netlist
-    return [list $deck]
+    set noise [file join $folder noise.sp]
+    write_noise_deck $noise $models $temp $netlist
+    return [list $deck $noise]
 }
 
 proc device::load_corner {folder} {

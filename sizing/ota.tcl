@@ -3,10 +3,10 @@ namespace eval ota {
     variable step 1.0                  ;# V, differential output step
     variable band [expr {1.0 / 5120}]  ;# V, settling band
     variable dac_delay 1.5e-9          ;# s, phase 2 edge to reference switches closed
-    variable switch_resistance 500.0   ;# ohm, in-loop switch at ss, 1.62 V, -40 C
-    variable switch_load 0.31e-12      ;# F, driven by that switch
+    variable flip_resistance 200.0     ;# ohm, feedback switch at ss, 1.62 V, -40 C, in series with Cf
+    variable load_resistance 60.0      ;# ohm, next stage's sampling switch at ff_cold, in series with its caps
     variable cap_unit 1.3e-12          ;# F, Cs and Cf each
-    variable misc_load 0.25e-12        ;# F, CMFB and junctions on each output
+    variable misc_load 0.45e-12        ;# F, CMFB sense cap, switch junctions and wires on each output
     variable cap_factor {nom 1.0 high 1.114 low 0.886}
     variable parasitic {nom 0.27e-12 high 0.30e-12 low 0.24e-12}
     variable vcm 0.75                  ;# V, output common mode
@@ -59,8 +59,8 @@ proc ota::step_error {omega_u omega_nd time} {
     return [expr {($fast * exp(-$slow * $time) - $slow * exp(-$fast * $time)) / ($fast - $slow)}]
 }
 
-# Phase margin in degrees of omega_u/s times the listed real poles
-proc ota::phase_margin {omega_u poles} {
+# Phase margin in degrees of omega_u/s times the listed real poles and left-half-plane zeros
+proc ota::phase_margin {omega_u poles {zeros {}}} {
     set low [expr {$omega_u * 1e-3}]
     set high [expr {$omega_u * 10.0}]
     for {set k 0} {$k < 200} {incr k} {
@@ -68,6 +68,9 @@ proc ota::phase_margin {omega_u poles} {
         set magnitude [expr {$omega_u / $middle}]
         foreach pole $poles {
             set magnitude [expr {$magnitude / sqrt(1.0 + ($middle / $pole) ** 2)}]
+        }
+        foreach zero $zeros {
+            set magnitude [expr {$magnitude * sqrt(1.0 + ($middle / $zero) ** 2)}]
         }
         if {$magnitude > 1.0} {
             set low $middle
@@ -78,6 +81,9 @@ proc ota::phase_margin {omega_u poles} {
     set phase 90.0
     foreach pole $poles {
         set phase [expr {$phase + atan($high / $pole) * 180.0 / acos(-1)}]
+    }
+    foreach zero $zeros {
+        set phase [expr {$phase - atan($high / $zero) * 180.0 / acos(-1)}]
     }
     return [expr {180.0 - $phase}]
 }
@@ -161,8 +167,8 @@ proc ota::evaluate {sizes corner currents} {
     variable step
     variable band
     variable dac_delay
-    variable switch_resistance
-    variable switch_load
+    variable flip_resistance
+    variable load_resistance
     variable cap_unit
     variable misc_load
     variable cap_factor
@@ -192,18 +198,24 @@ proc ota::evaluate {sizes corner currents} {
     set cap [dict get $corner cap]
     set unit [expr {$cap_unit * [dict get $cap_factor $cap]}]
     set beta [expr {$unit / (2.0 * $unit + [dict get $parasitic $cap] + [dict get $input cgg])}]
-    set load [expr {2.0 * $unit + $unit * (1.0 - $beta) + $misc_load}]
+    set junctions [expr {[dict get $points M6 cj] + [dict get $points M6 cgdo] + [dict get $points M8 cj] \
+        + [dict get $points M8 cgdo]}]
+    set load [expr {2.0 * $unit + $unit * (1.0 - $beta) + $misc_load + $junctions}]
     set gm [dict get $input gm]
     set omega_u [expr {$beta * $gm / $load}]
     set tau [expr {1.0 / $omega_u}]
 
-    # Non-dominant poles
-    set folding [expr {[dict get $points M6 gm] / ([dict get $points M6 cgg] + [dict get $points M6 cj] \
+    # Non-dominant poles. M6 has its body on its source, so its source junction is shorted, its drain
+    # junction and gate-drain overlap sit on the output, and the folding node sees the rest of its gate.
+    set folding [expr {[dict get $points M6 gm] / ([dict get $points M6 cgg] - [dict get $points M6 cgdo] \
         + [dict get $points M4 cj] + [dict get $points M4 cgdo] + [dict get $input cj] + [dict get $input cgdo])}]
     set cascode [expr {[dict get $points M8 gm] / ([dict get $points M8 cgg] + [dict get $points M8 cj] \
         + [dict get $points M10 cj] + [dict get $points M10 cgdo] + [dict get $points M12 cj] \
         + [dict get $points M12 cgdo])}]
-    set switch [expr {1.0 / ($switch_resistance * $switch_load)}]
+    # The feedback switch and Cf give a pole; the next stage's switch in series with its caps gives the load
+    # a zero, which settling leaves out so that r stays on the safe side
+    set switch [expr {1.0 / ($flip_resistance * $unit)}]
+    set zero [expr {1.0 / ($load_resistance * 2.0 * $unit)}]
     set poles [list $folding $switch]
     set omega_nd [expr {1.0 / (1.0 / $folding + 1.0 / $switch)}]
 
@@ -250,7 +262,7 @@ proc ota::evaluate {sizes corner currents} {
         cascode_mhz [expr {$cascode / (2e6 * acos(-1))}] \
         switch_mhz [expr {$switch / (2e6 * acos(-1))}] \
         r [expr {$omega_nd / $omega_u}] \
-        pm_deg [phase_margin $omega_u $poles] \
+        pm_deg [phase_margin $omega_u $poles [list $zero]] \
         noise_v2 [expr {$sampled + $amplify}] \
         noise_factor $factor \
         gain_db $gain \

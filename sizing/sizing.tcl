@@ -7,15 +7,17 @@ namespace eval sizing {
     variable run_folder [file join $root build sizing]
     variable output [file join $root sizing ota_sizes.txt]
 
-    # The tail and source factors scale the tt currents, and the drops are the M4 and M10 drain
-    # voltages, all read from the schematic's operating point in ota_ac; ff_hot is ff_cold at 125 C
+    # The tail and source factors scale the tt currents, and the drops are the M4 and M10 drain voltages,
+    # all read from the schematic's operating point in ota_ac (signoff sim, schematic). ff_hot is ff_cold
+    # and tt_hot is tt at 125 C, where the noise row runs.
     variable corners {
-        tt       tt 27   1.80 nom   0.972 1.022 0.242 0.223
-        ss_hot   ss 125  1.62 high  1.001 1.035 0.281 0.264
-        ss_cold  ss -40  1.62 high  0.653 0.679 0.170 0.164
-        ff_cold  ff -40  1.98 low   0.984 1.059 0.215 0.196
-        ff_hot   ff 125  1.98 low   1.546 1.639 0.363 0.327
-        ss_hot_rlow ss 125 1.62 low 1.484 1.544 0.292 0.296
+        tt          tt 27   1.80 nom   0.908 0.953 0.226 0.204
+        ss_hot      ss 125  1.62 high  0.954 0.983 0.274 0.247
+        ss_cold     ss -40  1.62 high  0.597 0.624 0.159 0.147
+        ff_cold     ff -40  1.98 low   0.909 0.978 0.196 0.178
+        ss_hot_rlow ss 125  1.62 low   1.514 1.562 0.314 0.296
+        tt_hot      tt 125  1.80 nom   1.157 1.205 0.304 0.272
+        ff_hot      ff 125  1.98 low   1.486 1.562 0.347 0.308
     }
     variable corner_fields {model temp vdd cap tail source source_drop sink_drop}
 
@@ -23,22 +25,31 @@ namespace eval sizing {
     variable currents {M1 260e-6 M3 520e-6 M4 540e-6 M6 280e-6 M8 280e-6}
     variable fixed_sink 186e-6         ;# A at tt in M10, rounded to whole M3 fingers
 
-    variable lengths {M1 0.5 M3 1 M4 2 M6 1 M8 2 M12 1}
+    variable lengths {M1 0.5 M3 2 M4 2 M6 1 M8 2 M12 1}
     variable types {M1 nfet M3 nfet M4 pfet M6 pfet M8 nfet M12 nfet}
 
     # 2 ID/gm targets at the sizing corner, V; the stacks keep their gain out to 0.25 V either side of vcm.
     # The constant-gm bias gives the largest overdrive hot with the resistors low, so the sources are sized there.
-    variable sizing_corner ss_hot
-    variable vdsat_targets {M3 0.14 M4 0.22 M6 0.22 M8 0.15}
+    variable sizing_corner ss_hot_rlow
+    variable vdsat_targets {M3 0.153 M4 0.22 M6 0.20 M8 0.16}
     variable finger_widths {M1 7.0 M3 8.0 M4 8.0 M6 8.0 M8 8.0 M12 2.0}    ;# um, fixed so that layout follows by count
 
-    # The CMFB sink M12 gets a fixed small gate so that its Cgg (150 to 165 fF in the model) stays below the
-    # 210 fF sense cap that drives cmc. The rest of the branch then sets its 2 ID/gm, which the headroom check covers.
-    variable cmfb_width 48.0           ;# um
+    # The vbcm replica in the bias copies one twelfth of an output branch with whole fingers of the
+    # OTA's own devices, so the source count is a multiple of 12 and the tail's of 24 (two input halves)
+    variable replica_share 12
+    variable finger_steps {M3 24 M4 12 M6 1 M8 1}
+
+    # The CMFB sink M12 gets as many fingers as the fixed sink, 2 um each, so that its gate stays near the
+    # sense caps that drive cmc. The rest of the branch then sets its 2 ID/gm, which the headroom check covers.
+    variable cmfb_ratio 1.0
+
+    # The pair's gate joins Cp, so the stage's gain error at ss_hot_rlow rises again above about 20 fingers
+    # (0.090% at 20 against 0.097% at 24), more than the model's feedback factor shows
+    variable pair_max 140.0            ;# um
 
     variable margin_min 65.0           ;# deg at ff_cold
     variable noise_max 7.9e-8          ;# V^2 at ff, cap low, 125 C
-    variable settle_max 35.0           ;# ns at ss_hot and ss_cold
+    variable settle_max 40.0           ;# ns at ss_hot and ss_cold, the 45 ns row less the model's error
     variable tail_margin_min 0.05      ;# V, tail voltage above the 2 ID/gm of M3 at every corner
     variable gain_min 70.0             ;# dB at ss_hot, at vcm
     variable chord_min 68.0            ;# dB over the full swing at the four signoff corners
@@ -66,11 +77,17 @@ proc sizing::load_corners {} {
     variable corner_fields
     set result {}
     foreach [list name {*}$corner_fields] $corners {
-        set sweeps [device::load_corner [file join $run_folder $name]]
+        set folder [file join $run_folder $name]
+        set sweeps [device::load_corner $folder]
+        set noise [device::read_noise [file join $folder [device::noise_name]] $temp]
         set fits {}
         dict for {type by_length} $sweeps {
             dict for {length sweep} $by_length {
-                dict set fits $type $length [device::fit $sweep]
+                set fit [device::fit $sweep]
+                if {![dict exists $noise $type $length]} {
+                    error "noise file of $name has no $type at L = $length"
+                }
+                dict set fits $type $length [dict merge $fit [device::fit_gamma $fit [dict get $noise $type $length]]]
             }
         }
         set corner [dict create sweeps $sweeps fits $fits]
@@ -100,12 +117,14 @@ proc sizing::model_currents {sizes} {
     return [dict replace $currents M10 [expr {[dict get $currents M3] * $copy / $tail}]]
 }
 
-# The fixed sink is a copy of the tail on vbn, in whole tail fingers nearest its tt current
+# The fixed sink is a copy of the tail on vbn, in the count of tail fingers nearest its tt current
+# that the vbcm replica can take a whole share of
 proc sizing::size_fixed_sink {sizes} {
     variable currents
     variable fixed_sink
+    variable replica_share
     lassign [dict get $sizes M3] type width length count
-    set copy [expr {max(1, round($fixed_sink / [dict get $currents M3] * $count))}]
+    set copy [expr {max(1, round($fixed_sink / [dict get $currents M3] * $count / $replica_share)) * $replica_share}]
     return [list $type [format %.2f [expr {$width / $count * $copy}]] $length $copy]
 }
 
@@ -124,7 +143,9 @@ proc sizing::size_sources {corner} {
     variable lengths
     variable types
     variable vdsat_targets
-    variable cmfb_width
+    variable cmfb_ratio
+    variable finger_widths
+    variable finger_steps
     set sizes {}
 
     # The sinks are not sized from their currents, so the fixed sink's share is left out here
@@ -135,11 +156,12 @@ proc sizing::size_sources {corner} {
         set fit [dict get $corner fits $type $length]
         set current [dict get $branch $name]
         set density [device::density_for $fit [expr {2.0 / $target}]]
-        lassign [fingers $name [expr {$current / $density}]] width count
+        lassign [fingers $name [expr {$current / $density}] [dict get $finger_steps $name]] width count
         dict set sizes $name [list $type $width $length $count]
     }
     dict set sizes M10 [size_fixed_sink $sizes]
-    lassign [fingers M12 $cmfb_width] width count
+    set count [expr {round([lindex [dict get $sizes M10] 3] * $cmfb_ratio)}]
+    lassign [fingers M12 [expr {$count * [dict get $finger_widths M12]}]] width count
     dict set sizes M12 [list [dict get $types M12] $width [dict get $lengths M12] $count]
     return $sizes
 }
@@ -153,7 +175,8 @@ proc sizing::size_input {sizes fits} {
     variable tail_margin_min
     set currents [model_currents $sizes]
     set results {}
-    for {set width 8.0} {$width <= 300.0} {set width [expr {$width * 1.05}]} {
+    variable pair_max
+    for {set width 8.0} {$width <= $pair_max} {set width [expr {$width * 1.05}]} {
         lassign [fingers M1 $width 4] rounded count
         dict set sizes M1 [list nfet $rounded [dict get $lengths M1] $count]
         set squeezed 0
@@ -304,8 +327,9 @@ if {[info script] eq $::argv0} {
     foreach name [dict keys $fits] {
         dict for {type by_length} [dict get $fits $name fits] {
             dict for {length fit} $by_length {
-                puts [format "fit %-8s %s L=%-4s I0=%.3e A/um gm0=%.3e S/um qsat=%.3g error=%.1f%%" $name $type \
-                    $length [dict get $fit i0] [dict get $fit gm0] [dict get $fit qsat] [expr {100 * [dict get $fit error]}]]
+                puts [format "fit %-8s %s L=%-4s I0=%.3e A/um gm0=%.3e S/um qsat=%.3g error=%.1f%% gamma=%.2f+%.2f*q/(q+2) error=%.1f%%" \
+                    $name $type $length [dict get $fit i0] [dict get $fit gm0] [dict get $fit qsat] [expr {100 * [dict get $fit error]}] \
+                    [dict get $fit gamma_a] [dict get $fit gamma_b] [expr {100 * [dict get $fit gamma_error]}]]
             }
         }
     }

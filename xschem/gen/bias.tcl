@@ -14,7 +14,14 @@ proc replica {name current} {
     return [list [sch::number $scaled] [sch::number $length] $fingers]
 }
 
-# Whole fingers of an OTA device, for the replica of the split sinks
+# Whole fingers of an OTA device nearest its density at the given current
+proc cascode {name current} {
+    lassign [dict get $::sizes $name] width length count
+    set fingers [expr {max(1, round($count * $current / [dict get $::design $name]))}]
+    return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
+}
+
+# Whole fingers of an OTA device
 proc share {name fingers} {
     lassign [dict get $::sizes $name] width length count
     return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
@@ -71,20 +78,22 @@ device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
 device nfet M16 [replica M8 10] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
 # VBCM REPLICA OF ONE OUTPUT BRANCH
-# The replica takes two whole fingers of each sink, M10 and M12 having equal counts. The kit's models give
-# a device of few fingers up to 4% more or less current per width than a wide one, and a replica off by
-# a fraction of a finger put vbcm 8.8 mV off at ss_cold, which the stage's output CM doubles.
-set fingers [lindex [dict get $sizes M10] 2]
-if {[lindex [dict get $sizes M12] 2] != $fingers} {
-    error "M10 and M12 need equal finger counts for the vbcm replica"
+# The replica copies one share of an output branch with whole fingers of the OTA's own devices. The kit's
+# models give a device of other finger width or few fingers up to 4% more or less current per width, and
+# a replica off by that put vbcm 8.8 mV off at ss_cold, which the stage's output CM doubles.
+set parts $sizing::replica_share
+foreach {name count} [list M4 $parts M3 [expr {2 * $parts}] M10 $parts M12 $parts] {
+    if {[lindex [dict get $sizes $name] 2] % $count} {
+        error "$name needs a multiple of $count fingers for the vbcm replica"
+    }
 }
-set branch [expr {[dict get $design M4] * 2.0 / $fingers}]
-device pfet M17 [replica M4 $branch] rf vbp vdd vdd "M4 at two sink fingers' share"
-device pfet M18 [replica M6 $branch] vbcm vcp rf rf "M6 density at the M17 current"
-device nfet M19 [replica M3 [expr {$branch * [dict get $design M1] / [dict get $design M4]}]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
-device nfet M20 [replica M8 $branch] vbcm vcn rs vss "M8 density at the M17 current"
-device nfet M21 [share M12 2] rs vbcm vss vss "two fingers of M12, its gate is vbcm"
-device nfet M22 [share M10 2] rs vbn vss vss "two fingers of M10"
+set branch [expr {[dict get $design M4] / $parts}]
+device pfet M17 [share M4 [expr {[lindex [dict get $sizes M4] 2] / $parts}]] rf vbp vdd vdd "M4 at one share"
+device pfet M18 [cascode M6 $branch] vbcm vcp rf rf "near M6 density at the M17 current"
+device nfet M19 [share M3 [expr {[lindex [dict get $sizes M3] 2] / (2 * $parts)}]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
+device nfet M20 [cascode M8 $branch] vbcm vcn rs vss "near M8 density at the M17 current"
+device nfet M21 [share M12 [expr {[lindex [dict get $sizes M12] 2] / $parts}]] rs vbcm vss vss "M12 share, its gate is vbcm"
+device nfet M22 [share M10 [expr {[lindex [dict get $sizes M10] 2] / $parts}]] rs vbn vss vss "M10 share"
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"

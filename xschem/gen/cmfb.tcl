@@ -8,8 +8,8 @@ foreach port {vdd vss outp outn vcm vbcm cmc p1 p1b p2 p2b} kind {iopin iopin ip
 }
 
 # SENSE CAPACITORS
-sch::mim C1 0 0 12.6 cmc outp "sense cap, about 330 fF, above the M12 and M13 gates"
-sch::mim C2 420 0 12.6 cmc outn "sense cap, about 330 fF"
+sch::mim C1 0 0 18 cmc outp "sense cap, about 660 fF, near the M12 and M13 gates so that cmc follows half the output CM"
+sch::mim C2 420 0 18 cmc outn "sense cap, about 660 fF"
 sch::text "in phase 1 cmc is reset to vbcm with the outputs at vcm, so the sense caps get their whole charge every cycle" 0 120
 
 # CMC RESET

@@ -18,39 +18,32 @@ foreach side {p n} {
 }
 
 # SAMPLING
+# Each bootstrapped switch is one or two bootswitch cells, the gate riding above the node on the in pin.
+# Two cells in parallel make the 16 um switches of the phase 2 paths, where Ron adds a pole in the loop.
 set y 400
 foreach side {p n} {
-    set gate [sch::bootstrap in$side 0 $y p1 p1b vin$side 10.5 "170 fF, gate boost 0.8 vdd"]
-    sch::fet nfet MIS$side 1400 $y 8 0.15 2 bs$side $gate vin$side vss "sampling tau with the 500 Ohm source under 1.5 ns"
-    sch::fet nfet MIF$side 1600 $y 8 0.15 2 bf$side $gate vin$side vss
-    incr y 400
+    sch::cell bootswitch XSS$side 0 $y [list vdd vss vin$side bs$side p1 p1b] "sampling tau with the 500 Ohm source near 2 ns"
+    sch::cell bootswitch XSF$side 400 $y [list vdd vss vin$side bf$side p1 p1b]
+    sch::cell bootswitch XT$side 800 $y [list vdd vss vcmi x$side p1e p1eb] "top plates open first, so the sample is taken here"
+    incr y 300
 }
-set gate [sch::bootstrap top 0 $y p1e p1eb vcmi 8 "130 fF"]
-sch::fet nfet MTp 1400 $y 4 0.15 1 xp $gate vcmi vss "small, its injection lands on the summing node"
-sch::fet nfet MTn 1600 $y 4 0.15 1 xn $gate vcmi vss
-incr y 400
-set gate [sch::bootstrap reset 0 $y p1 p1b vcm 12.5 "320 fF for two switches"]
-sch::fet nfet MRp 1400 $y 12 0.15 2 outp $gate vcm vss "output reset, sinks the ota's unbalanced current in phase 1"
-sch::fet nfet MRn 1600 $y 12 0.15 2 outn $gate vcm vss
+foreach half {a b} {
+    foreach side {p n} {
+        sch::cell bootswitch XR$side$half 0 $y [list vdd vss vcm out$side p1 p1b] "output reset, sinks the ota's unbalanced current in phase 1"
+        sch::cell bootswitch XF$side$half 400 $y [list vdd vss out$side bf$side p2 p2b] "flip, in the loop"
+        sch::cell bootswitch XZ$side$half 800 $y [list vdd vss vcm bs$side selz selzb]
+        incr y 300
+    }
+}
 
-# FEEDBACK AND REFERENCE SWITCHES
-incr y 400
-foreach side {p n} {
-    set gate [sch::bootstrap flip$side 0 $y p2 p2b out$side 9 "170 fF"]
-    sch::fet nfet MF$side 1400 $y 12 0.15 2 bf$side $gate out$side vss "Ron 100 Ohm at ss, 1.62 V, -40 C"
-    incr y 400
+# REFERENCE SWITCHES
+foreach half {a b} {
+    sch::cell bootswitch XPp$half 0 $y [list vdd vss vrefp bsp selp selpb]
+    sch::cell bootswitch XNn$half 400 $y [list vdd vss vrefp bsn seln selnb]
+    incr y 300
 }
-set gate [sch::bootstrap highp 0 $y selp selpb vrefp 9 "170 fF"]
-sch::fet nfet MPp 1400 $y 12 0.15 2 bsp $gate vrefp vss "Ron 100 Ohm at ss, 1.62 V, -40 C"
-sch::fet nfet MPn 1600 $y 16 0.15 2 bsn selp vrefn vss "plain nfet, vrefn is low enough"
-incr y 400
-set gate [sch::bootstrap highn 0 $y seln selnb vrefp 9 "170 fF"]
-sch::fet nfet MNn 1400 $y 12 0.15 2 bsn $gate vrefp vss
-sch::fet nfet MNp 1600 $y 16 0.15 2 bsp seln vrefn vss
-incr y 400
-set gate [sch::bootstrap zero 0 $y selz selzb vcm 12.5 "320 fF for two switches"]
-sch::fet nfet MZp 1400 $y 12 0.15 2 bsp $gate vcm vss
-sch::fet nfet MZn 1600 $y 12 0.15 2 bsn $gate vcm vss
+sch::fet nfet MPn 0 $y 16 0.15 2 bsn selp vrefn vss "plain nfet, vrefn is low enough"
+sch::fet nfet MNp 400 $y 16 0.15 2 bsp seln vrefn vss
 
 # WIRE LOADS
 set x 2200

@@ -25,22 +25,22 @@ foreach port {vdd vss inp inn outp outn cmc vbn vbp vcn vcp} kind {iopin iopin i
 }
 
 # PMOS SOURCES AND CASCODES
-device pfet M4 0 0 fp vbp vdd vdd "source 290 uA, L 2 and 2 ID/gm of 0.22 V at ss_hot for output resistance"
+device pfet M4 0 0 fp vbp vdd vdd "source 540 uA, L 2 and 2 ID/gm of 0.22 V at ss_hot_rlow for output resistance"
 device pfet M5 420 0 fn vbp vdd vdd "matched to M4"
-device pfet M6 0 260 outn vcp fp fp "cascode, body on source so vcp stays above vss at ss_cold"
+device pfet M6 0 260 outn vcp fp fp "cascode at 2 ID/gm of 0.20 V at ss_hot_rlow, body on source so vcp stays above vss at ss_cold"
 device pfet M7 420 260 outp vcp fn fn "matched to M6"
 
 # INPUT PAIR AND TAIL
-device nfet M1 840 260 fp inp tail vss "input pair, widest that keeps 65 deg at ff_cold in the sizing model"
+device nfet M1 840 260 fp inp tail vss "input pair, 20 fingers; a wider gate adds to Cp and raises the gain error at ss_hot_rlow"
 device nfet M2 1260 260 fn inn tail vss "matched to M1"
-device nfet M3 1050 520 tail vbn vss vss "tail 280 uA, 2 ID/gm of 0.14 V keeps it saturated under the pair at ss_hot"
+device nfet M3 1050 520 tail vbn vss vss "tail 520 uA, L 2 and 2 ID/gm of 0.15 V at ss_hot_rlow, saturated under the pair and copied exactly by the vbcm replica"
 
 # NMOS CASCODES AND SINKS
-device nfet M8 0 520 outn vcn sn vss "cascode, L 2 and 2 ID/gm of 0.15 V so the outputs can reach 0.5 V"
+device nfet M8 0 520 outn vcn sn vss "cascode, L 2 and 2 ID/gm of 0.16 V at ss_hot_rlow so the outputs can reach 0.5 V"
 device nfet M9 420 520 outp vcn sp vss "matched to M8"
 device nfet M10 0 780 sn vbn vss vss "fixed sink, a copy of the tail at its own density and finger width"
 device nfet M11 420 780 sp vbn vss vss "matched to M10"
-device nfet M12 840 780 sn cmc vss vss "CMFB sink for the rest of the branch, small gate so the sense caps can move it"
+device nfet M12 840 780 sn cmc vss vss "CMFB sink for the rest of the branch, 2 um fingers so its gate stays near the sense caps"
 device nfet M13 1260 780 sp cmc vss vss "matched to M12"
 
 # OUTPUT WIRES

@@ -126,23 +126,35 @@ proc sch::read_sizes {path} {
     return $sizes
 }
 
-# Constant-Vgs bootstrap: the gate of every switch it drives rides vdd above the node input
-proc sch::bootstrap {prefix x y phase phaseb input capside note} {
-    set top ${prefix}_top
-    set bottom ${prefix}_bottom
-    set gate ${prefix}_gate
-    set pgate ${prefix}_pgate
-    set mid ${prefix}_mid
-    sch::text "BOOTSTRAP [string toupper $prefix]" $x [expr {$y - 100}]
-    sch::mim CB_$prefix $x $y $capside $top $bottom $note
-    sch::fet pfet MC_$prefix [expr {$x + 300}] $y 2 0.15 1 $top $gate vdd $top
-    sch::fet pfet MG_$prefix [expr {$x + 500}] $y 4 0.15 1 $gate $pgate $top $top
-    sch::fet pfet MH_$prefix [expr {$x + 700}] $y 1 0.15 1 $pgate $phase vdd vdd
-    sch::fet nfet ML_$prefix [expr {$x + 900}] $y 1 0.15 1 $pgate $phase $bottom vss
-    sch::fet nfet MK_$prefix [expr {$x + 1100}] $y 1 0.15 1 $pgate $gate $bottom vss
-    sch::fet nfet MX_$prefix [expr {$x + 300}] [expr {$y + 150}] 2 0.15 1 $gate vdd $mid vss "cascode keeps the discharge device under vdd"
-    sch::fet nfet MD_$prefix [expr {$x + 500}] [expr {$y + 150}] 2 0.15 1 $mid $phaseb vss vss
-    sch::fet nfet MB_$prefix [expr {$x + 700}] [expr {$y + 150}] 2 0.15 1 $bottom $phaseb vss vss
-    sch::fet nfet MI_$prefix [expr {$x + 900}] [expr {$y + 150}] 2 0.15 1 $input $gate $bottom vss
-    return $gate
+# Symbol of a generated cell, netlisted as a call of the cell's own subcircuit
+proc sch::write_symbol {path cell ports} {
+    set height [expr {20 * [llength $ports] + 20}]
+    set lines [list "v {xschem version=3.4.5 file_version=1.2" "}" "G {}" \
+        "K {type=primitive\nformat=\"@name @pinlist $cell\"\ntemplate=\"name=X1\"\n}" "V {}" "S {}" "E {}" \
+        "L 4 -60 -20 60 -20 {}" "L 4 -60 $height 60 $height {}" "L 4 -60 -20 -60 $height {}" "L 4 60 -20 60 $height {}"]
+    set y 0
+    foreach port $ports {
+        lappend lines "B 5 -82.5 [expr {$y - 2.5}] -77.5 [expr {$y + 2.5}] {name=$port dir=inout}" \
+            "L 7 -80 $y -60 $y {}" "T {$port} -55 [expr {$y - 6}] 0 0 0.15 0.15 {}"
+        incr y 20
+    }
+    lappend lines "T {@name} -60 -40 0 0 0.2 0.2 {}" "T {$cell} -20 [expr {$height + 5}] 0 0 0.2 0.2 {}"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Instance of a generated cell, its pins on the cell's port order. xschem looks for a relative symbol
+# from the folder it runs in, so the path is given from the project root, where make runs it.
+proc sch::cell {cell name x y nets {note {}}} {
+    variable lines
+    lappend lines "C {xschem/$cell.sym} $x $y 0 0 {name=$name}"
+    set pin_y $y
+    foreach net $nets {
+        label $net [expr {$x - 80}] $pin_y
+        incr pin_y 20
+    }
+    if {$note ne {}} {
+        text $note [expr {$x + 80}] [expr {$y - 10}]
+    }
 }
