@@ -61,7 +61,7 @@ proc device::gm {params density} {
 }
 
 # Channel thermal noise factor S_id/(4kT gm), fitted as a + b q/(q + 2); the long-channel charge sheet
-# gives a = 1/2 and b = 1/3, and the kit's devices read about four times that
+# gives a = 1/2 and b = 1/6; the kit's nfets read about 2 and its pfets about 1
 proc device::gamma {params density} {
     set q [charge [expr {$density / [dict get $params i0]}]]
     return [expr {[dict get $params gamma_a] + [dict get $params gamma_b] * $q / ($q + 2.0)}]

@@ -148,4 +148,19 @@ test schematic-2 {the emitted fixed sink is a copy of the tail} -body {
     tail_copy_differences [read_sizes [file join $root sizing ota_sizes.txt]]
 } -result {}
 
+# W, L and nf of every XM device of the bias netlist
+test schematic-3 {the vbcm replica takes whole fingers of the OTA devices it copies} -body {
+    set sizes [read_sizes [file join $root sizing ota_sizes.txt]]
+    set devices [read_netlist [file join $root build xschem bias.spice]]
+    set differences {}
+    foreach {copy original} {M17 M4 M19 M3 M21 M12 M22 M10} {
+        lassign [dict get $sizes $original] width length count
+        lassign [dict get $devices $copy] copy_width copy_length copy_count
+        if {abs($copy_width / $copy_count - $width / $count) > 1e-3 || abs($copy_length - $length) > 1e-6} {
+            lappend differences "$copy is not whole fingers of $original"
+        }
+    }
+    set differences
+} -result {}
+
 cleanupTests

@@ -23,6 +23,15 @@ foreach script [lsort [glob -directory [file join $root xschem gen] *.tcl]] {
         exec tclsh $script $fresh
         expr {[read_file $fresh] eq [read_file [file join $root xschem $cell.sch]]}
     } -result 1
+
+    # A cell used inside another carries a symbol written by the same script
+    set symbol [file join $root xschem $cell.sym]
+    if {[file exists $symbol]} {
+        test symbol-$cell "xschem/$cell.sym is what xschem/gen/$cell.tcl writes" -body {
+            exec tclsh $script [file join $scratch $cell.sch]
+            expr {[read_file [file join $scratch $cell.sym]] eq [read_file $symbol]}
+        } -result 1
+    }
 }
 
 cleanupTests

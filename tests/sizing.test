@@ -2,6 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $here .. sizing sizing.tcl]
 set cases [file join $here cases sizing]
 
@@ -34,7 +35,7 @@ proc synthetic_sweep {params {twin_gds {}}} {
     return $sweep
 }
 
-set known {i0 1e-6 gm0 5e-5 qsat 8.0}
+set known {i0 1e-6 gm0 5e-5 qsat 8.0 gamma_a 0.5 gamma_b 0.16666666666666666}
 
 # MODEL
 
@@ -64,9 +65,14 @@ test model-6 {a gm/ID above the weak-inversion limit is refused} -body {
     device::density_for $known 30.0
 } -returnCodes error -match glob -result {*above the weak-inversion limit*}
 
-test model-7 {thermal noise factor runs from 1/2 to 2/3} -body {
+test model-7 {with the long-channel coefficients the noise factor runs from 1/2 to 2/3} -body {
     list [format %.3f [device::gamma $known 1e-12]] [format %.3f [device::gamma $known 1e3]]
 } -result {0.500 0.667}
+
+test model-8 {the fitted noise factor follows a + b q/(q + 2)} -body {
+    # i = 99 gives q = 9, so q/(q + 2) = 9/11
+    format %.4f [device::gamma [dict merge $known {gamma_a 1.9 gamma_b 0.44}] 99e-6]
+} -result [format %.4f [expr {1.9 + 0.44 * 9.0 / 11.0}]]
 
 # FIT
 
@@ -108,6 +114,89 @@ test fit-5 {a sweep that stays in weak inversion fails} -body {
     }
     device::fit $sweep
 } -returnCodes error -match glob -result {*points inside the gm/ID window, at least 8 wanted}
+
+# CHANNEL NOISE
+
+test noise-1 {the reader splits off 1/f noise and gives gamma against 4kT gm} -body {
+    set points [dict get [device::read_noise [file join $cases noise_sample.txt] 27] nfet 0.5]
+    lmap point $points {format "%.3g %.1f %.3f" {*}$point}
+} -result {{1e-05 10.0 2.000} {3e-05 6.7 1.500}}
+
+test noise-2 {a point under the current floor is left out} -body {
+    llength [dict get [device::read_noise [file join $cases noise_sample.txt] 27] nfet 0.5]
+} -result 2
+
+test noise-3 {the noise factor scales with the absolute temperature} -body {
+    set points [dict get [device::read_noise [file join $cases noise_sample.txt] 125] nfet 0.5]
+    format %.3f [lindex $points 0 2]
+} -result [format %.3f [expr {2.0 * 300.15 / 398.15}]]
+
+test noise-4 {a missing noise file fails} -body {
+    device::read_noise [file join $cases no_such_noise.txt] 27
+} -returnCodes error -match glob -result {noise file * is missing}
+
+test noise-5 {a garbled number fails} -body {
+    device::read_noise [file join $cases noise_garbled.txt] 27
+} -returnCodes error -match glob -result {noise file * is garbled*}
+
+test noise-6 {a noise line that does not follow its own operating point fails} -body {
+    device::read_noise [file join $cases noise_unpaired.txt] 27
+} -returnCodes error -match glob -result {noise file * is garbled*}
+
+# Points of gamma = a + b q/(q + 2) at densities inside the gm/ID window of the known device
+proc noise_points {a b} {
+    set points {}
+    foreach density {2e-7 5e-7 1e-6 3e-6 1e-5 3e-5} {
+        set q [device::charge [expr {$density / 1e-6}]]
+        lappend points [list $density [device::gm_over_id $::known $density] [expr {$a + $b * $q / ($q + 2.0)}]]
+    }
+    return $points
+}
+
+test noise-7 {the fit recovers a and b} -body {
+    set fit [device::fit_gamma $known [noise_points 1.9 0.4]]
+    list [format %.4f [dict get $fit gamma_a]] [format %.4f [dict get $fit gamma_b]] [expr {[dict get $fit gamma_error] < 1e-9}]
+} -result {1.9000 0.4000 1}
+
+test noise-8 {the fit recovers a falling noise factor too} -body {
+    set fit [device::fit_gamma $known [noise_points 2.4 -0.5]]
+    list [format %.4f [dict get $fit gamma_a]] [format %.4f [dict get $fit gamma_b]]
+} -result {2.4000 -0.5000}
+
+test noise-9 {points outside the gm/ID window are left out, and too few fail} -body {
+    set points [noise_points 1.9 0.4]
+    lappend points [list 1e-3 1.0 9.0]
+    set fit [device::fit_gamma $known $points]
+    list [format %.4f [dict get $fit gamma_a]] [catch {device::fit_gamma $known [lrange $points end-2 end]} message] \
+        [string match {? noise points inside the gm/ID window, at least 3 wanted} $message]
+} -result {1.9000 1 1}
+
+# Model noise of sizing/ota_sizes.txt against the bench, both at 125 C
+proc model_noise {corner} {
+    set channel [open [file join $::root sizing ota_sizes.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^# $corner +(.*)$" $text -> fields]} {
+        error "sizing/ota_sizes.txt has no model line for $corner"
+    }
+    return [lindex $fields 7]
+}
+
+proc bench_noise {corner} {
+    set channel [open [file join $::cases noise_bench.txt]]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line "^$corner +(\\S+)$" $text -> value]} {
+        error "no bench figure for $corner"
+    }
+    return $value
+}
+
+test noise-10 {the model's noise lands within 20% of the bench at tt and ff_cold} -body {
+    lmap {model bench} {tt_hot tt ff_hot ff_cold} {
+        expr {abs([model_noise $model] / [bench_noise $bench] - 1.0) <= 0.2}
+    }
+} -result {1 1}
 
 # SWEEP FILES
 
@@ -171,6 +260,10 @@ test loop-1 {one pole at the unity-gain frequency gives 51.8 degrees} -body {
     format %.1f [ota::phase_margin 1e9 {1e9}]
 } -result 51.8
 
+test loop-6 {a zero on the pole at the unity-gain frequency gives back 90 degrees} -body {
+    format %.1f [ota::phase_margin 1e9 {1e9} {1e9}]
+} -result 90.0
+
 test loop-2 {a far pole leaves 90 degrees} -body {
     format %.1f [ota::phase_margin 1e9 {1e15}]
 } -result 90.0
@@ -231,8 +324,8 @@ test corner-2 {input gm comes from the fit at the scaled current} -body {
 test corner-3 {the sampled noise term at 125 C with cap high} -body {
     # kT(2 Cs + Cp)/Cs^2 per side, doubled for the differential output
     set figures [ota::evaluate $synthetic_sizes [synthetic_corner] $synthetic_currents]
-    set unit [expr {0.7e-12 * 1.114}]
-    set sampled [expr {2.0 * 1.380649e-23 * 398.15 * (2.0 * $unit + 0.16e-12) / ($unit * $unit)}]
+    set unit [expr {1.3e-12 * 1.114}]
+    set sampled [expr {2.0 * 1.380649e-23 * 398.15 * (2.0 * $unit + 0.30e-12) / ($unit * $unit)}]
     expr {[dict get $figures noise_v2] > $sampled && [dict get $figures noise_v2] < 2.5 * $sampled}
 } -result 1
 
@@ -319,30 +412,32 @@ test corner-13 {the NMOS headroom takes the larger 2 ID/gm of the two sinks} -bo
 
 # SPLIT SINK
 
-set tail_and_copy {M3 {nfet 286.20 1 36} M10 {nfet 103.35 1 13}}
+set tail_and_copy {M3 {nfet 1152.00 2 144} M10 {nfet 384.00 2 48}}
 
-test split-1 {the fixed sink takes the whole tail fingers nearest 100 uA} -body {
-    sizing::size_fixed_sink {M3 {nfet 286.20 1 36}}
-} -result {nfet 103.35 1 13}
+test split-1 {the fixed sink takes the whole replica shares of tail fingers nearest 186 uA} -body {
+    # 186/520 of 144 fingers is 51.5, and the nearest multiple of 12 is 48
+    sizing::size_fixed_sink {M3 {nfet 1152.00 2 144}}
+} -result {nfet 384.00 2 48}
 
 test split-2 {the fixed sink's tt current is its finger share of the tail} -body {
     set currents [sizing::model_currents $tail_and_copy]
-    list [near [dict get $currents M10] [expr {280e-6 * 13 / 36.0}] 1e-9] [dict get $currents M3]
-} -result {1 280e-6}
+    list [near [dict get $currents M10] [expr {520e-6 * 48 / 144.0}] 1e-9] [dict get $currents M3]
+} -result {1 520e-6}
 
-test split-3 {at the tt factors the 160.3 uA branch splits into 98.3 and 62.0 uA} -body {
-    set branch [ota::branch_currents [dict create tail 0.972 source 1.022] [sizing::model_currents $tail_and_copy]]
-    list [near [dict get $branch M6] 160.30e-6 1e-4] [near [dict get $branch M10] 98.28e-6 1e-4] \
-        [near [dict get $branch M12] 62.02e-6 1e-4]
+test split-3 {at the tt factors the 234 uA branch splits into 157 and 77 uA} -body {
+    # sources 540 x 0.953 = 514.6 uA, input 260 x 0.908 = 236.1 uA, fixed sink 173.3 x 0.908 = 157.4 uA
+    set branch [ota::branch_currents [dict create tail 0.908 source 0.953] [sizing::model_currents $tail_and_copy]]
+    list [near [dict get $branch M6] 278.54e-6 1e-4] [near [dict get $branch M10] 157.39e-6 1e-4] \
+        [near [dict get $branch M12] 121.15e-6 1e-4]
 } -result {1 1 1}
 
-test split-4 {the CMFB sink comes out as 15 fingers of 2 um} -body {
-    list [sizing::fingers $sizing::cmfb_width 0 $sizing::cmfb_finger] [sizing::fingers $sizing::cmfb_width]
-} -result {{30.00 15} {30.00 4}}
+test split-4 {widths round up to whole fingers of the fixed finger width, in steps} -body {
+    list [sizing::fingers M12 96.0] [sizing::fingers M4 1900.0 12] [sizing::fingers M1 100.0 4] [sizing::fingers M4 1.0 12]
+} -result {{96.00 48} {1920.00 240} {112.00 16} {96.00 12}}
 
 test split-5 {a corner that leaves nothing for the CMFB sink fails by name} -body {
-    sizing::check_split $tail_and_copy {tt {tail 0.972 source 1.022} ss_cold {tail 1.0 source 0.8}}
-} -returnCodes error -result {at ss_cold: the fixed sink takes 101.1 uA of the 92.0 uA branch, leaving no current for the CMFB sink}
+    sizing::check_split $tail_and_copy {tt {tail 0.908 source 0.953} ss_cold {tail 1.0 source 0.7}}
+} -returnCodes error -result {at ss_cold: the fixed sink takes 173.3 uA of the 118.0 uA branch, leaving no current for the CMFB sink}
 
 test split-6 {every corner of the sizing table leaves current for the CMFB sink} -body {
     set fits {}
@@ -353,8 +448,8 @@ test split-6 {every corner of the sizing table leaves current for the CMFB sink}
 } -result {}
 
 test split-7 {the sizes file lists both sinks and their copies} -body {
-    set sizes [dict merge $synthetic_sizes {M12 {nfet 30.00 1 15}}]
+    set sizes [dict merge $synthetic_sizes {M12 {nfet 96.00 1 48}}]
     lrange [sizing::device_lines $sizes] end-3 end
-} -result {{M10       20     1   2} {M11       20     1   2} {M12    30.00     1  15} {M13    30.00     1  15}}
+} -result {{M10       20     1   2} {M11       20     1   2} {M12    96.00     1  48} {M13    96.00     1  48}}
 
 cleanupTests

@@ -39,3 +39,20 @@ foreach line [lrange $lines 1 end] {
 write_case no_gm_column.txt $dropped
 
 write_case few_points.txt [lrange $lines 0 10]
+
+# NOISE FILES
+# gamma 2 at 27 C with 1/f noise of 1e-15 A^2 over f on top, a flat gamma 1.5 point, and a point under
+# the current floor that the reader must drop
+set four_kt [expr {4.0 * 1.380649e-23 * 300.15}]
+set thermal [expr {2.0 * $four_kt * 1e-3}]
+set flicker 1e-15
+set low [expr {sqrt($thermal + $flicker / 2.5e8)}]
+set high [expr {sqrt($thermal + $flicker / 1e9)}]
+set flat [expr {sqrt(1.5 * $four_kt * 2e-3)}]
+set noise [list "channel noise" \
+    "operating nfet 0.5 0.8 1.000000e-03 1.000000e-04" [format "noise nfet 0.5 0.8 %.6e %.6e" $low $high] \
+    "operating nfet 0.5 0.9 2.000000e-03 3.000000e-04" [format "noise nfet 0.5 0.9 %.6e %.6e" $flat $flat] \
+    "operating nfet 0.5 0.3 1.000000e-09 5.000000e-11" "noise nfet 0.5 0.3 1.000000e-15 1.000000e-15"]
+write_case noise_sample.txt $noise
+write_case noise_garbled.txt [lreplace $noise 2 2 [format "noise nfet 0.5 0.8 %.6e 5.8x40E-12" $low]]
+write_case noise_unpaired.txt [lreplace $noise 2 2 [format "noise nfet 1 0.8 %.6e %.6e" $low $high]]
