@@ -59,8 +59,10 @@ device nfet M6 {1 1 1} st nb vss vss "pulls st low once the core runs"
 device nfet M7 {1 1 1} pc st vss vss "kicks the core mirror on"
 
 # VBN
-device pfet M8 $mirror vbn pc vdd vdd "copy of the core current"
-device nfet M9 [replica M3 10] vbn vbn vss vss "M3 density at 10 uA"
+# The tail and sink gates on vbn and the cascode gates on vcn are 10 to 20 pF, so these branches run at
+# three core currents to keep the start-up at ss_cold inside 5 us
+device pfet M8 {24 2 6} vbn pc vdd vdd "three core currents"
+device nfet M9 [replica M3 30] vbn vbn vss vss "M3 density at 30 uA"
 
 # VBP
 device nfet M10 $unit vbp nb vss vss "copy of the core current"
@@ -74,8 +76,8 @@ device nfet M13 {16 2 4} vcp nb vss vss "four core currents, lowers the vcp impe
 device pfet M14 [replica M6 40] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
 
 # VCN
-device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
-device nfet M16 [replica M8 10] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
+device pfet M15 {24 2 6} vcn pc vdd vdd "three core currents"
+device nfet M16 [replica M8 30] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
 # VBCM REPLICA OF ONE OUTPUT BRANCH
 # The replica copies one share of an output branch with whole fingers of the OTA's own devices. The kit's
@@ -101,7 +103,9 @@ sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "one of four strips at 40 uA, 0.23 V 
 sch::rpoly R4 420 1700 0.35 24 vdd cpt vss "matched to R2"
 sch::rpoly R5 840 1700 0.35 24 vdd cpt vss "matched to R2"
 sch::rpoly R6 1260 1700 0.35 24 vdd cpt vss "matched to R2"
-sch::rpoly R3 840 1400 0.35 21 cnr vss vss "sets the M10 drain at 0.22 V at tt, 0.26 V at ss_hot"
+sch::rpoly R3 840 1400 0.35 21 cnr vss vss "one of three strips at 30 uA, sets the M10 drain at 0.20 V at tt, 0.30 V at ss_hot_rlow"
+sch::rpoly R7 840 2000 0.35 21 cnr vss vss "matched to R3"
+sch::rpoly R8 1260 2000 0.35 21 cnr vss vss "matched to R3"
 
 # DECOUPLING
 sch::mim C1 1260 1400 22 vbcm vss "about 1 pF, takes the charge the cmc reset switch leaves on vbcm"
