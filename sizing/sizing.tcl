@@ -11,13 +11,13 @@ namespace eval sizing {
     # all read from the schematic's operating point in ota_ac (signoff sim, schematic). ff_hot is ff_cold
     # and tt_hot is tt at 125 C, where the noise row runs.
     variable corners {
-        tt          tt 27   1.80 nom   0.908 0.953 0.226 0.204
-        ss_hot      ss 125  1.62 high  0.954 0.983 0.274 0.247
-        ss_cold     ss -40  1.62 high  0.597 0.624 0.159 0.147
-        ff_cold     ff -40  1.98 low   0.909 0.978 0.196 0.178
-        ss_hot_rlow ss 125  1.62 low   1.514 1.562 0.314 0.296
-        tt_hot      tt 125  1.80 nom   1.157 1.205 0.304 0.272
-        ff_hot      ff 125  1.98 low   1.486 1.562 0.347 0.308
+        tt          tt 27   1.80 nom   0.905 0.953 0.226 0.204
+        ss_hot      ss 125  1.62 high  0.951 0.983 0.274 0.248
+        ss_cold     ss -40  1.62 high  0.594 0.624 0.159 0.148
+        ff_cold     ff -40  1.98 low   0.908 0.978 0.196 0.178
+        ss_hot_rlow ss 125  1.62 low   1.509 1.562 0.314 0.296
+        tt_hot      tt 125  1.80 nom   1.155 1.205 0.304 0.272
+        ff_hot      ff 125  1.98 low   1.485 1.562 0.347 0.308
     }
     variable corner_fields {model temp vdd cap tail source source_drop sink_drop}
 

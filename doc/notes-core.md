@@ -112,3 +112,37 @@ The ff, 1.98 V, 125 C and ff, 1.62 V, -40 C points of the earlier table were not
 | stage output CM at ss_cold | out_cm_error_mv 136 in stage_function and 130 in stage_settle (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold`) | sense caps started 0.15 V off and refreshed slowly, vbcm replica 8.8 mV off, switch charge on vbcm | closed, 5.9 and 4.7 mV |
 | settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | vcp kicked by the M6 and M7 gates during slewing, the folding nodes and the M4 current followed it and the output CM dipped 45 mV | closed, vcp branch at 40 uA with 5 pF to vdd, 22.7 ns |
 | gain error at tt, 1.62 V, 125 C | gain_error_pct 0.104 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`), 0.108 before the vcp change | not examined | open, outside the four signoff corners |
+
+# Second revision: 1.3 pF capacitors and the fifth corner
+
+The capacitors went to 1.3 pF (cap_mim_m3_1, 25.3 um square) and the OTA currents to 1.86 times the first stage's: 260 uA in each input device (tail 520 uA), 540 uA in each PMOS source and 280 uA in each output branch at tt. The notes below follow the order in which the failures were met. Unless a note says otherwise, each figure is schematic and comes from `signoff sim signoff/jasra.toml BENCH --corner CORNER --samples 0`.
+
+## Gain at ss_hot_rlow with the sizes only scaled
+
+Scaling every OTA width and finger count by 1.86 kept every density, so dc_gain_db stayed at 67.5 dB at ss_hot_rlow and gain_error_pct read 0.152%. At that corner the constant-gm bias puts 1.48 times the tt current through the tail and 1.54 times through the sources. The operating point showed M4 0.08 V above its Vdsat with gm/gds of 41, and the 2 um-finger CMFB sink M12 at gm/gds of 23, so the PMOS side gave 0.80 MOhm and the NMOS side 1.14 MOhm.
+
+One change at a time on that corner (ota_ac, dc_gain_db from 67.5 dB): M4 from 159 to 230 fingers gave +1.3 dB, M6 from 44 to 66 fingers +1.8 dB, M10 and M12 up by half +0.9 dB, M12 alone from 24 to 40 fingers +0.4 dB, M8 from 56 to 84 fingers +0.3 dB, and the input pair from 16 to 24 fingers +1.1 dB. The cascode and pair changes cost the most phase margin and the source and sink changes the most noise.
+
+The sizing script now sizes the sources at ss_hot_rlow (2 ID/gm of 0.22 V for M4, 0.20 V for M6, 0.16 V for M8 and 0.153 V for the tail), and the tail and the fixed sink moved to L = 2 um. dc_gain_db at ss_hot_rlow is now 72.8 dB.
+
+## Gain error at ss_hot_rlow above the OTA's chord gain
+
+With 70.0 dB of chord gain at ss_hot_rlow (ota_ac) the stage still read gain_error_pct 0.110%, where 2.46/A predicts 0.08%. Saving the summing nodes in a copy of the stage_settle deck (plain ngspice) showed the OTA's own gain in the stage within 0.1 dB of ota_ac, so the loss is in the feedback factor. The input pair's gate is most of Cp, and the top-plate charge balance fitted a Cp near Cf. Widening the pair therefore does not help: 24 fingers gave 0.101%, 32 fingers 0.107%, 16 fingers 0.098% and 12 fingers 0.100% (with M8 100 and M12 48 fingers). The tail and fixed sink at L = 2 um gave another 0.007%. The pair has 20 fingers, and the script stops its scan there. gain_error_pct at ss_hot_rlow is now 0.090%.
+
+## Output CM from the vbcm replica
+
+With M12 at 36 or 48 fingers and the sense caps at 330 fF, function_cm reached 13.7 mV at ss_cold. cmc settles about 4 mV below vbcm there (ota_ac out_cm_err_mv -4.3), and the stage multiplies that by the ratio of the sense caps and the M12 and M13 gates on cmc. Two faults of the replica made most of the 4 mV. Its devices had finger widths of 7.7 to 8.4 um against the OTA's 8 um, and its copy of the input current (M19) drew from rs, 60 mV below the tail, where the tail at L = 1 um carried 2.4% less current.
+
+The replica now takes exactly one twelfth of an output branch in whole fingers of the OTA devices, so the sizing script rounds the sources to multiples of 12 fingers and the tail to 24, and the fixed sink to a multiple of 12. The tail and its copies are at L = 2 um, and the sense caps are 660 fF (18 um square). cmc now sits 2.4 mV off at ss_cold and 2.1 mV at ss_hot_rlow, and function_cm is 7.1 mV at worst.
+
+## Noise from the switch size
+
+The first bootswitch cell carried one 16 um switch, and out_noise_v2 at ff_cold (125 C) rose from 6.85e-8 to 8.38e-8 V^2 with the same OTA. The amplify term is read across the next stage's capacitors through its sampling switch, so a lower Ron there widens the band of the OTA's noise that reaches them. The cell now carries one 8 um switch. The sampling and top-plate switches are one cell each, and the reset, flip and reference switches two in parallel, which keeps their Ron in the loop.
+
+## NMOS cascode noise
+
+A noise summary of the noise deck (ngspice `.noise` with a summary point, ff_cold at 125 C) put the NMOS cascodes at 19% of the amplify term with M8 at 97 fingers of L = 2 um. Their 1550 um^2 of gate put about 9 pF on the sink drains, so above 100 MHz the cascodes pass their own noise. M8 is at 67 fingers. The same summary gave the input pair 26% (a third of it 1/f), the sinks M10 16%, the sources 14%, M12 11% and the next stage's switches 8%.
+
+## Bias lines after the longer tail
+
+The tail and fixed sink at L = 2 um put about 18 pF of gate on vbn, and the NMOS cascodes about 12 pF on vcn. The vbn and vcn branches now run at three core currents (M8 and M15 as 24 um mirrors, R3 as three strips), which costs 40 uA at tt. bias_startup itself cannot judge this yet: the CMFB no longer resets the outputs and the bench has no mdac, so the outputs sit near 0 V until about 4 us at ss_cold and the OTA currents with them (startup_us 5.4 and out_cm_error_mv 52). At the commit before this work the same bench gave startup_us 2.2 and out_cm_error_mv 582 at ss_cold.

@@ -1,8 +1,19 @@
 # Switched-capacitor network and sub-converter
 
-The mdac holds Cs and Cf (0.70 pF each, cap_mim_m3_1 of one geometry, top plates on xp and xn) with every switch that touches them. The phase generator makes p1, p2 and their early and complementary copies from the bench clock. The sub-converter is a res_high_po ladder and two StrongARM comparators clocked by p1b, and the decoder turns their outputs into the reference selects. Phase 1 follows clk high.
+The mdac holds Cs and Cf (1.3 pF each, cap_mim_m3_1 25.3 um square, one geometry, top plates on xp and xn) with every switch that touches them. The phase generator makes p1, p2 and their early and complementary copies from the bench clock. The sub-converter is a res_high_po ladder and two StrongARM comparators clocked by p1b, and the decoder turns their outputs into the reference selects. Phase 1 follows clk high.
 
-Every switch whose node can sit between 0.6 and 1.0 V is a single nfet with a bootstrapped gate, so its gate rides about 0.8 vdd above the node it passes. Fixed-level switches share one bootstrap per control line (top plates at vcmi, output reset and the zero reference at vcm). The two vrefn switches only ever see 0.5 V and stay plain nfets.
+Every switch whose node can sit between 0.6 and 1.0 V is a bootswitch cell: one 8 um nfet whose gate rides about 0.8 vdd above the node on its in pin, with its own bootstrap capacitor. The sampling and top-plate switches are one cell each, and the output reset, flip and reference switches two cells in parallel. The two vrefn switches only ever see 0.5 V and stay plain nfets.
+
+## Bootswitch cell
+
+| port | use |
+|---|---|
+| vdd, vss | supply; the switch body is on vss |
+| in | the node the gate follows, the source side of the switch |
+| out | the other side of the switch |
+| ck, ckb | on while ck is high |
+
+The cell is xschem/bootswitch.sch with its symbol, both written by xschem/gen/bootswitch.tcl. mdac names the symbol from the project root, because xschem looks for relative symbols from the folder it runs in.
 
 ## Design failures met
 
@@ -16,7 +27,7 @@ Note that the bootstraps start from the operating point with their capacitors un
 
 ## Phase-line load
 
-The drivers end in 4/8 um inverters, sized for about 250 fF. From the netlists, the gate and wire load on each line is estimated as follows.
+The drivers end in 4/8 um inverters, sized for about 250 fF. From the netlists of the first stage (0.7 pF, shared bootstraps), the gate and wire load on each line is estimated as follows. The bootswitch cells add about 4 um of gate on ck and 6 um on ckb per cell, and amplify_window_ns stays above 46.9 ns at every corner with them.
 
 | line | own mdac | next-stage mdac | comparators, decode, cmfb | total |
 |---|---|---|---|---|
@@ -75,3 +86,16 @@ The comparator offset comes from the comparator_offset bench, a 300 mV ramp over
 | `signoff sim signoff/jasra.toml comparator_offset --corner tt --samples 30` | mean -10.0 mV, sigma 6.6 mV, mean - 3 sigma -29.6 mV, mean + 3 sigma +9.7 mV |
 
 One run takes about 10 s.
+
+## Bootswitch overstress
+
+bootswitch_stress runs the stage over full-scale conversions and prints the largest gate-source or gate-drain voltage of any device in the stage's 22 bootswitch cells, less the supply (overstress_mv, row bootswitch_overstress, at most 50 mV). Every figure below is schematic, from `signoff sim signoff/jasra.toml bootswitch_stress --corner CORNER`.
+
+| attempt | change | ff_cold (mV) | ss_hot (mV) | device |
+|---|---|---|---|---|
+| 1 | the first stage's bootstrap, one cell per switch | 358 | | ML and MH of the top-plate switch |
+| 2 | MJ holds the bottom plate at the input while ck is high | 327 | 268 | MC of the zero switches |
+| 3 | as 2, with MB at 4 um and the gate discharge back at 2 um | 273 | 246 | MC of the reference switches |
+| 4 | as 1, with MB on the drive node instead of ckb | 535 | 440 | ML and MH of the top-plate switch |
+
+As the cell turns on, MG shares the boosted charge with the switch gate while the bottom plate floats, so the plate dips about 0.36 V below vss at ff_cold and ML and MH see the supply plus the dip. MJ removes the dip, but then the plate reaches the input before the gate has risen, and MC sees the boosted plate against its low gate. The cell keeps attempt 3, the best of the four. The row misses at every corner (237 to 273 mV) and stands in signoff/pending. What remains to try is a gate-following drive for MC (its gate taken from the boosted gate through a level that never drops below the plate less vdd), as in the bootstrapped switch of Abo and Gray.
