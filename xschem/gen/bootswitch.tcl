@@ -23,7 +23,7 @@ sch::fet pfet MH 900 0 1 0.15 1 drive ck vdd vdd
 sch::fet nfet ML 1200 0 1 0.15 1 drive ck base vss
 sch::fet nfet MK 1500 0 1 0.15 1 drive gate base vss "holds MG on once the gate is up"
 sch::fet nfet MI 1200 300 2 0.15 1 in gate base vss "puts the input on the capacitor's bottom plate"
-sch::fet nfet MJ 1500 300 2 0.15 1 in ck base vss "holds the bottom plate near the input while MI waits for the gate, against a dip below vss"
+sch::fet nfet MJ 1500 300 0.42 0.5 1 in ck base vss "weak, lifts the bottom plate toward the input while MI waits for the gate, against a dip below vss"
 
 # SWITCH
 sch::fet nfet MS 0 600 8 0.15 2 out gate in vss "the sampling switch, 8 um, whose Ron against the next stage's caps also filters the amplifier's noise"

@@ -91,11 +91,16 @@ One run takes about 10 s.
 
 bootswitch_stress runs the stage over full-scale conversions and prints the largest gate-source or gate-drain voltage of any device in the stage's 22 bootswitch cells, less the supply (overstress_mv, row bootswitch_overstress, at most 50 mV). Every figure below is schematic, from `signoff sim signoff/jasra.toml bootswitch_stress --corner CORNER`.
 
-| attempt | change | ff_cold (mV) | ss_hot (mV) | device |
-|---|---|---|---|---|
-| 1 | the first stage's bootstrap, one cell per switch | 358 | | ML and MH of the top-plate switch |
-| 2 | MJ holds the bottom plate at the input while ck is high | 327 | 268 | MC of the zero switches |
-| 3 | as 2, with MB at 4 um and the gate discharge back at 2 um | 273 | 246 | MC of the reference switches |
-| 4 | as 1, with MB on the drive node instead of ckb | 535 | 440 | ML and MH of the top-plate switch |
+| attempt | change | ff_cold (mV) | ss_cold (mV) | ss_hot (mV) | device |
+|---|---|---|---|---|---|
+| 1 | the first stage's bootstrap, one cell per switch | 358 | | | ML and MH of the top-plate switch |
+| 2 | MJ (2 um) holds the bottom plate at the input while ck is high | 327 | | 268 | MC of the zero switches |
+| 3 | as 2, with MB at 4 um and the gate discharge back at 2 um | 273 | 267 | 246 | MC of the reference switches |
+| 4 | as 1, with MB on the drive node instead of ckb | 535 | | 440 | ML and MH of the top-plate switch |
+| 5 | as 3, MJ 0.5 um | 187 | 167 | | MC of the reference switches |
+| 6 | as 3, MJ 0.42/0.5 um | 164 | 151 | | MC of the reference switches |
+| 7 | as 3, MJ 0.42/1 um | 153 | 179 | | ML of the top-plate switch at ss_cold |
+| 8 | as 5, MB 8 um | 175 | 156 | | MC of the reference switches |
+| 9 | as 5, the discharge MD at 1 um | 163 | 144 | | MC of the reference switches |
 
-As the cell turns on, MG shares the boosted charge with the switch gate while the bottom plate floats, so the plate dips about 0.36 V below vss at ff_cold and ML and MH see the supply plus the dip. MJ removes the dip, but then the plate reaches the input before the gate has risen, and MC sees the boosted plate against its low gate. The cell keeps attempt 3, the best of the four. The row misses at every corner (237 to 273 mV) and stands in signoff/pending. What remains to try is a gate-following drive for MC (its gate taken from the boosted gate through a level that never drops below the plate less vdd), as in the bootstrapped switch of Abo and Gray.
+As the cell turns on, MG shares the boosted charge with the switch gate while the bottom plate floats, so the plate dips about 0.36 V below vss at ff_cold and ML and MH see the supply plus the dip. MJ removes the dip, but a strong MJ lifts the plate to the input before the gate has risen, and MC sees the boosted plate against its low gate. A weak MJ trades the two, and the least overstress at both ff_cold and ss_cold came from attempt 6, which the cell keeps. Attempt 9 was a little lower but slows the gate discharge, which the top-plate switch needs fast for the gain error. The row misses at every corner and stands in signoff/pending. What remains to try is a drive for the gate of MC that never falls more than vdd below the boosted plate, at turn-on as well as turn-off.
