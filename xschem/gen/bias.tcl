@@ -2,12 +2,29 @@ source [file join [file dirname [info script]] sch.tcl]
 
 set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
 
+# OTA currents at tt in uA, as the sizing script designs them; M10 and M12 split the folded branch
+source [file join [file dirname [info script]] .. .. sizing sizing.tcl]
+set design [dict map {name current} $sizing::currents {expr {$current * 1e6}}]
+
 # Replica of an OTA device at its current density and finger width; currents in uA
-proc replica {name current design} {
+proc replica {name current} {
     lassign [dict get $::sizes $name] width length count
-    set scaled [expr {$width * $current / $design}]
+    set scaled [expr {$width * $current / [dict get $::design $name]}]
     set fingers [expr {max(1, round($scaled / ($width / $count)))}]
     return [list [sch::number $scaled] [sch::number $length] $fingers]
+}
+
+# Whole fingers of an OTA device nearest its density at the given current
+proc cascode {name current} {
+    lassign [dict get $::sizes $name] width length count
+    set fingers [expr {max(1, round($count * $current / [dict get $::design $name]))}]
+    return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
+}
+
+# Whole fingers of an OTA device
+proc share {name fingers} {
+    lassign [dict get $::sizes $name] width length count
+    return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
 }
 
 proc device {type name size drain gate source body note} {
@@ -42,35 +59,43 @@ device nfet M6 {1 1 1} st nb vss vss "pulls st low once the core runs"
 device nfet M7 {1 1 1} pc st vss vss "kicks the core mirror on"
 
 # VBN
-device pfet M8 $mirror vbn pc vdd vdd "copy of the core current"
-device nfet M9 [replica M3 10 280] vbn vbn vss vss "M3 density at 10 uA"
+# The tail and sink gates on vbn and the cascode gates on vcn are 10 to 20 pF, so these branches run at
+# three core currents to keep the start-up at ss_cold inside 5 us
+device pfet M8 {24 2 6} vbn pc vdd vdd "three core currents"
+device nfet M9 [replica M3 30] vbn vbn vss vss "M3 density at 30 uA"
 
 # VBP
 device nfet M10 $unit vbp nb vss vss "copy of the core current"
-device pfet M11 [replica M4 10 290] pm vbp vdd vdd "M4 density at 10 uA"
-device pfet M12 [replica M6 10 150] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
+device pfet M11 [replica M4 10] pm vbp vdd vdd "M4 density at 10 uA"
+device pfet M12 [replica M6 10] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
 
 # VCP
 # The M6 and M7 gates couple the folding nodes onto vcp while the pair slews, and the output CM
 # follows any vcp error. Four core currents and C2 keep the kick near 15 mV and its recovery short.
 device nfet M13 {16 2 4} vcp nb vss vss "four core currents, lowers the vcp impedance"
-device pfet M14 [replica M6 40 150] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
+device pfet M14 [replica M6 40] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets the M4 drain drop"
 
 # VCN
-device pfet M15 $mirror vcn pc vdd vdd "copy of the core current"
-device nfet M16 [replica M8 10 150] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
+device pfet M15 {24 2 6} vcn pc vdd vdd "three core currents"
+device nfet M16 [replica M8 30] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
 # VBCM REPLICA OF ONE OUTPUT BRANCH
-# The replica runs at 2/13 of one branch, so M22 gets two whole fingers of M10. The kit's models
-# give a device of few fingers up to 4% more or less current per width than a wide one. At 1/15
-# that put vbcm 8.8 mV off at ss_cold, and the stage's output CM moves by about twice that.
-set share [expr {2 / 13.0}]
-device pfet M17 [replica M4 [expr {290 * $share}] 290] rf vbp vdd vdd "M4 at 2/13"
-device pfet M18 [replica M6 [expr {290 * $share}] 150] vbcm vcp rf rf "M6 density at the M17 current"
-device nfet M19 [replica M3 [expr {140 * $share}] 280] rs vbn vss vss "half tail at 2/13, drain on rs near the tail voltage"
-device nfet M20 [replica M8 [expr {290 * $share}] 150] vbcm vcn rs vss "M8 density at the M17 current"
-device nfet M21 [replica M12 [expr {150 * $share}] 150] rs vbcm vss vss "M12 at 2/13, its gate is vbcm"
-device nfet M22 [replica M10 [expr {150 * $share}] 150] rs vbn vss vss "M10 at 2/13, two of its fingers"
+# The replica copies one share of an output branch with whole fingers of the OTA's own devices. The kit's
+# models give a device of other finger width or few fingers up to 4% more or less current per width, and
+# a replica off by that put vbcm 8.8 mV off at ss_cold, which the stage's output CM doubles.
+set parts $sizing::replica_share
+foreach {name count} [list M4 $parts M3 [expr {2 * $parts}] M10 $parts M12 $parts] {
+    if {[lindex [dict get $sizes $name] 2] % $count} {
+        error "$name needs a multiple of $count fingers for the vbcm replica"
+    }
+}
+set branch [expr {[dict get $design M4] / $parts}]
+device pfet M17 [share M4 [expr {[lindex [dict get $sizes M4] 2] / $parts}]] rf vbp vdd vdd "M4 at one share"
+device pfet M18 [cascode M6 $branch] vbcm vcp rf rf "near M6 density at the M17 current"
+device nfet M19 [share M3 [expr {[lindex [dict get $sizes M3] 2] / (2 * $parts)}]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
+device nfet M20 [cascode M8 $branch] vbcm vcn rs vss "near M8 density at the M17 current"
+device nfet M21 [share M12 [expr {[lindex [dict get $sizes M12] 2] / $parts}]] rs vbcm vss vss "M12 share, its gate is vbcm"
+device nfet M22 [share M10 [expr {[lindex [dict get $sizes M10] 2] / $parts}]] rs vbn vss vss "M10 share"
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"
@@ -78,7 +103,9 @@ sch::rpoly R2 420 1400 0.35 24 vdd cpt vss "one of four strips at 40 uA, 0.23 V 
 sch::rpoly R4 420 1700 0.35 24 vdd cpt vss "matched to R2"
 sch::rpoly R5 840 1700 0.35 24 vdd cpt vss "matched to R2"
 sch::rpoly R6 1260 1700 0.35 24 vdd cpt vss "matched to R2"
-sch::rpoly R3 840 1400 0.35 21 cnr vss vss "sets the M10 drain at 0.22 V at tt, 0.26 V at ss_hot"
+sch::rpoly R3 840 1400 0.35 21 cnr vss vss "one of three strips at 30 uA, sets the M10 drain at 0.20 V at tt, 0.30 V at ss_hot_rlow"
+sch::rpoly R7 840 2000 0.35 21 cnr vss vss "matched to R3"
+sch::rpoly R8 1260 2000 0.35 21 cnr vss vss "matched to R3"
 
 # DECOUPLING
 sch::mim C1 1260 1400 22 vbcm vss "about 1 pF, takes the charge the cmc reset switch leaves on vbcm"
