@@ -9,7 +9,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sizing stage test check signoff pending run-times block-checks yield200 clean
+.PHONY: all netlists schematics layout sizing stage test check signoff pending run-times block-checks yield200 clean
 
 all: netlists stage
 
@@ -26,6 +26,17 @@ build/xschem/%.spice: xschem/%.sch
 GENERATED := $(filter-out sch,$(basename $(notdir $(wildcard xschem/gen/*.tcl))))
 schematics:
 	for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch || exit 1; done
+
+# drawn cells, written as GDS by their Magic scripts in layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+# Magic runs in the build folder, so its scratch files stay out of the worktree
+build/gds/%.gds: layout/%.tcl sizing/ota_sizes.txt
+	@mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no GDS"; tail -20 build/gds/$*.log; exit 1; }
 
 # sizing/ota_sizes.txt is generated here and committed
 sizing:

@@ -21,7 +21,4 @@ sch::text "half-size dummies take back the channel charge that M1 and M2 leave o
 sch::fet nfet M3 420 300 4 0.15 1 cmc p1b cmc vss "half of M1"
 sch::fet pfet M4 570 300 8 0.15 2 cmc p1 cmc vdd "half of M2"
 
-sch::wire C5 1700 0 5f cmc vss
-sch::text "cmc to M12 and M13" 1700 80
-
 sch::write [lindex $argv 0]
