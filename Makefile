@@ -9,7 +9,7 @@ CELLS := ota cmfb bias mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout sizing stage test check signoff pending run-times block-checks yield200 clean
+.PHONY: all netlists schematics layout plots sizing stage test check signoff pending run-times block-checks yield200 clean
 
 all: netlists stage
 
@@ -32,11 +32,18 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
 layout: $(LAYOUTS)
 
-# Magic runs in the build folder, so its scratch files stay out of the worktree
-build/gds/%.gds: layout/%.tcl sizing/ota_sizes.txt
+# Magic runs in the build folder, so its scratch files stay out of the worktree. It exits 0 after a
+# script error, so the old GDS goes first and a missing one fails.
+build/gds/ota.gds: sizing/ota_sizes.txt
+build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
+	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no GDS"; tail -20 build/gds/$*.log; exit 1; }
+
+# doc/layout-*.png, committed
+plots: layout
+	klayout -zz -r layout/plot.py
 
 # sizing/ota_sizes.txt is generated here and committed
 sizing:

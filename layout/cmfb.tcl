@@ -116,12 +116,14 @@ rect m2 0 [expr {$gateline(p1) - 0.16}] $end [expr {$gateline(p1) + 0.16}]
 rect m2 0 [expr {$gateline(p1b) - 0.16}] $end [expr {$gateline(p1b) + 0.16}]
 
 # SENSE CAPACITORS
-# Two equal 10 x 10 um units in one orientation; top plates (cmc) joined in metal4 below them
-set capy 14.0
-set capx {6.0 20.0}
+# Two equal square units in one orientation; top plates (cmc) joined in metal4 below them
+set side 10.0
+set half [expr {$side / 2.0}]
+set capy [expr {9.0 + $half}]
+set capx [list [expr {$half + 1.0}] [expr {3.0 * $half + 5.0}]]
 foreach name {C1 C2} x $capx {
-    device x$name sky130_fd_pr__cap_mim_m3_1 [expr {$x - 5.93}] $capy w 10 l 10
-    rect m4 [expr {$x - 1.0}] 6.6 [expr {$x + 1.0}] [expr {$capy - 4.6}]
+    device x$name sky130_fd_pr__cap_mim_m3_1 [expr {$x - $half - 0.93}] $capy w $side l $side
+    rect m4 [expr {$x - 1.0}] 6.6 [expr {$x + 1.0}] [expr {$capy - $half + 0.4}]
 }
 rect m4 [expr {[lindex $capx 0] - 1.0}] 6.6 [expr {[lindex $capx 1] + 1.0}] 7.4
 set drop [expr {[lindex $right 1] + 1.3}]
@@ -137,7 +139,7 @@ pin vbcm m2 0 [expr {$strap(vbcm) - 0.16}] 1.0 [expr {$strap(vbcm) + 0.16}]
 pin p1 m2 0 [expr {$gateline(p1) - 0.16}] 1.0 [expr {$gateline(p1) + 0.16}]
 pin p1b m2 0 [expr {$gateline(p1b) - 0.16}] 1.0 [expr {$gateline(p1b) + 0.16}]
 foreach name {C1 C2} net {outp outn} x $capx {
-    pin $net m4 [expr {$x + 5.5}] [expr {$capy - 4.0}] [expr {$x + 5.84}] [expr {$capy + 4.0}]
+    pin $net m4 [expr {$x + $half + 0.5}] [expr {$capy - $half + 1.0}] [expr {$x + $half + 0.84}] [expr {$capy + $half - 1.0}]
 }
 
 # vcm and the amplify clocks reach the cell but no device in it

@@ -43,9 +43,4 @@ device nfet M11 420 780 sp vbn vss vss "matched to M10"
 device nfet M12 840 780 sn cmc vss vss "CMFB sink for the rest of the branch, small gate so the sense caps can move it"
 device nfet M13 1260 780 sp cmc vss vss "matched to M12"
 
-# OUTPUT WIRES
-sch::wire C1 840 1040 15f outp vss
-sch::wire C2 1100 1040 15f outn vss
-sch::text "output to Cf and the next stage" 840 1120
-
 sch::write [lindex $argv 0]
