@@ -82,7 +82,7 @@ proc ring {diffusion contact x1 y1 x2 y2} {
     rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.085}] [expr {$x1 + 0.085}] [expr {$y2 - 0.085}]
 }
 
-# Connections made later to the bus: net, height, half width
+# Straps and gate lines drawn later, when the bus is placed: net, height, half width, right end
 set taps {}
 
 # FLOORPLAN
@@ -190,11 +190,12 @@ proc row {type y units side rail strap lines} {
         set x [expr {[lindex $bbox 2] + $::gap}]
     }
 
+    set end [expr {$x - $::gap}]
     dict for {net offset} $strap {
-        lappend ::taps [list $net [expr {$y + $offset}] [expr {$width / 2.0}]]
+        lappend ::taps [list $net [expr {$y + $offset}] [expr {$width / 2.0}] $end]
     }
     dict for {net offset} $lines {
-        lappend ::taps [list $net [expr {$y + $side * $offset}] 0.16]
+        lappend ::taps [list $net [expr {$y + $side * $offset}] 0.16 $end]
     }
     via1 $::left [expr {$y + [dict get $strap $rail]}]
     return [expr {$x - $::gap + $::start}]
@@ -275,19 +276,18 @@ block nfet [interleave M10 M11 4] vss {vss sn sp} vbn
 block nfet [interleave M12 M13 4] vss {vss sn sp} cmc
 
 # BUS
-# One metal3 trunk per net right of the rows; every strap and gate line runs out to its own
-set trunks {vdd vbp fp fn vcp outn outp inp inn tail vbn vcn sn sp cmc vss}
+# One metal3 trunk per net left of the rows, the summing nodes nearest so that their lines stay short
+set trunks {inp inn tail fp fn outp outn cmc vcn vcp vbn vbp sn sp vss vdd}
 select top cell
 lassign [box values] x1 y1 x2 y2
-set xbus [expr {$x2 + 2.0}]
 foreach net $trunks {
-    set x($net) [expr {$xbus + 1.3 * [lsearch $trunks $net] + 0.4}]
+    set x($net) [expr {$x1 - 2.4 - 1.3 * [lsearch $trunks $net]}]
     set low($net) 1e9
     set high($net) -1e9
 }
 foreach tap $taps {
-    lassign $tap net y half
-    rect m2 [expr {$left - 0.16}] [expr {$y - $half}] [expr {$x($net) + 0.2}] [expr {$y + $half}]
+    lassign $tap net y half end
+    rect m2 [expr {$x($net) - 0.2}] [expr {$y - $half}] $end [expr {$y + $half}]
     via2 $x($net) $y
     set low($net) [expr {min($low($net), $y - 0.4)}]
     set high($net) [expr {max($high($net), $y + 0.4)}]
