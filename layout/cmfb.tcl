@@ -32,7 +32,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Place a kit device with its left edge at x and its centre at height y; returns its box
+# Place a kit device with its left edge at x and its centre at height y, and return its box
 proc device {name model x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$model $name {*}$args
@@ -107,16 +107,15 @@ foreach {name type nf gate nets} $rows {
 set end [expr {$x - $gap}]
 
 # RAILS AND STRAPS
-set nwell [expr {[lindex $right 1] + 0.8}]
-rect m1 0 [expr {$rail - 0.4}] [expr {$nwell - 0.8}] $rail
-rect m1 [expr {$nwell + 0.8}] [expr {$rail - 0.4}] $end $rail
+rect m1 0 [expr {$rail - 0.4}] [lindex $right 1] $rail
+rect m1 [expr {[lindex $right 1] + 1.6}] [expr {$rail - 0.4}] $end $rail
 rect m2 0 [expr {$strap(cmc) - 0.16}] $end [expr {$strap(cmc) + 0.16}]
 rect m2 0 [expr {$strap(vbcm) - 0.16}] $end [expr {$strap(vbcm) + 0.16}]
 rect m2 0 [expr {$gateline(p1) - 0.16}] $end [expr {$gateline(p1) + 0.16}]
 rect m2 0 [expr {$gateline(p1b) - 0.16}] $end [expr {$gateline(p1b) + 0.16}]
 
 # SENSE CAPACITORS
-# Two equal square units in one orientation; top plates (cmc) joined in metal4 below them
+# Two equal square units in one orientation, with their top plates (cmc) joined in metal4 below them
 set side 10.0
 set half [expr {$side / 2.0}]
 set capy [expr {9.0 + $half}]

@@ -50,7 +50,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Place a kit device with its left edge at x and its centre at height y; returns its box
+# Place a kit device with its left edge at x and its centre at height y, and return its box
 proc device {name model x y args} {
     box values 0 0 0 0
     magic::gencell sky130::$model $name {*}$args
@@ -142,8 +142,8 @@ proc fold {units pitch} {
     return $list
 }
 
-# One row of units centred at height y, with dummies at both ends. Gates leave on side (1 up, -1 down) to
-# their lines; strap gives each source and drain net its height in the row. Returns the row's right end.
+# One row of units centred at height y, with a dummy at each end. The gates leave on side (1 up, -1 down)
+# to their lines, and strap gives each source and drain net its height. Returns the ring's right side.
 proc row {type y units side rail strap lines} {
     lassign [dict get $::sizes [lindex $units 0 0]] finger length
     set pad [expr {$type eq "nfet" ? 0.16 : 0.205}]
@@ -219,7 +219,7 @@ proc lines {finger nets} {
     return $lines
 }
 
-# A block of rows under the last, each in its own tap ring; the nwell of a p block is tied to rail
+# Rows of units under the last block, each row in a tap ring tied to rail, and in an nwell for PMOS
 proc block {type units rail nets gates} {
     lassign [dict get $::sizes [lindex $units 0 0]] finger length
     set strap [straps $finger $nets]
@@ -251,7 +251,7 @@ block pfet [lmap size [units [lindex [dict get $sizes M6] 2] 4] {list M6 $size}]
 block pfet [lmap size [units [lindex [dict get $sizes M7] 2] 4] {list M7 $size}] fn {fn outp} vcp
 
 # INPUT PAIR
-# Two rows, A B B A over B A A B, inside one guard ring; the upper row's gates leave upwards, the lower's downwards
+# Two rows, A B B A over B A A B, inside one guard ring. The upper row's gates leave upwards and the lower row's downwards.
 lassign [dict get $sizes M1] finger length count
 if {$count < 4} {
     error "M1 has $count fingers, too few for four units"
