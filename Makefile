@@ -49,14 +49,14 @@ plots: layout
 sizing:
 	tclsh sizing/sizing.tcl
 
-stage: netlists
+stage: netlists layout
 	signoff sim $(CONFIG) stage_function --corner tt
 
 test: netlists
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; each must end open or passed
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -86,7 +86,7 @@ block-checks: netlists
 	tclsh benches/checks/run.tcl
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
-yield200: netlists
+yield200: netlists layout
 	@mkdir -p doc/runs
 	-signoff sim $(CONFIG) stage_settle --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
 
