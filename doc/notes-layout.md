@@ -47,3 +47,7 @@ A procedure named `split` in layout/ota.tcl replaced Tcl's own, which `magic::ge
 ### Summing-node lines coupled along the whole cell
 
 The first OTA layout had its bus on the right, so the inp and inn lines ran side by side from the left edge of the pair to the far side of the widest row, about 185 um at a 0.6 um pitch. The extraction (`signoff extract signoff/jasra_core.toml ota`) gave 36 fF between inp and inn and 17.5 fF from each to vss, about 90 fF on each summing node in differential operation. With that layout stage_settle at tt settled in 18.3 ns extracted against 15.8 ns on the schematic. The bus now stands left of the rows with the inp and inn trunks nearest, which brings the coupling down to 7.4 fF and 6.8 fF.
+
+### ota_ac stopped at the time limit on the extracted OTA
+
+The extracted OTA has 769 transistors, one for each finger and dummy, against 13 in the schematic. ota_ac sweeps the input over 2001 DC points, and on the extracted netlist nearly every point needs dynamic gmin stepping (1659 times at ss_hot, against 726 on the schematic), so one corner takes 29 to 31 minutes on one thread. In the first whole run of signoff/jasra_core.toml, tt, ss_cold and ff_cold were stopped at signoff's 30-minute limit. The bench now has `minutes = 60` in that configuration. The ota_ac bench of signoff/jasra.toml simulates the same extracted OTA and has no such entry yet.
