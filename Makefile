@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics sizing stage test check signoff pending run-times crossings yield200 clean
+.PHONY: all netlists schematics layout plots sizing stage test check signoff pending run-times crossings yield200 clean
 
 all: netlists stage
 
@@ -27,18 +27,36 @@ GENERATED := $(filter-out sch,$(basename $(notdir $(wildcard xschem/gen/*.tcl)))
 schematics:
 	for cell in $(GENERATED); do tclsh xschem/gen/$$cell.tcl xschem/$$cell.sch || exit 1; done
 
+# drawn cells, written as GDS by their Magic scripts in layout/
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+layout: $(LAYOUTS)
+
+# Magic runs in the build folder, so its scratch files stay out of the worktree. It exits 0 after a
+# script error, so the old GDS goes first and a missing one fails.
+build/gds/ota.gds: sizing/ota_sizes.txt
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	rm -f $@
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout/$*.tcl wrote no GDS"; tail -20 build/gds/$*.log; exit 1; }
+
+# doc/layout-*.png, committed
+plots: layout
+	klayout -zz -r layout/plot.py
+
 # sizing/ota_sizes.txt is generated here and committed
 sizing:
 	tclsh sizing/sizing.tcl
 
-stage: netlists
+stage: netlists layout
 	signoff sim $(CONFIG) stage_function --corner tt
 
 test: netlists
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; each must end open or passed
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
@@ -71,7 +89,7 @@ crossings: netlists
 	  cat doc/runs/crossings.txt; exit $$status
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
-yield200: netlists
+yield200: netlists layout
 	@mkdir -p doc/runs
 	-signoff sim $(CONFIG) stage_settle --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
 
