@@ -59,42 +59,79 @@ ecmdc cmc average vbcm vcm 1
 * follows its switch at every frequency as in the stage. The 100 kOhm is low because the boosted
 * node leaks 2.5 nA (tt) to 15 nA (ff) at 125 C, and 2.5 nA through 100 MOhm lowered the gate
 * by 0.25 V.
-rholdmdacinp xmdac.inp_top holdmdacinp 100k
-vholdmdacinp holdmdacinp xmdac.inp_bottom dc 0
-rholdmdacinn xmdac.inn_top holdmdacinn 100k
-vholdmdacinn holdmdacinn xmdac.inn_bottom dc 0
-rholdmdactop xmdac.top_top holdmdactop 100k
-vholdmdactop holdmdactop xmdac.top_bottom dc 0
-rholdmdacreset xmdac.reset_top holdmdacreset 100k
-vholdmdacreset holdmdacreset xmdac.reset_bottom dc 0
-rholdmdacflipp xmdac.flipp_top holdmdacflipp 100k
-vholdmdacflipp holdmdacflipp xmdac.flipp_bottom dc 0
-rholdmdacflipn xmdac.flipn_top holdmdacflipn 100k
-vholdmdacflipn holdmdacflipn xmdac.flipn_bottom dc 0
-rholdmdachighp xmdac.highp_top holdmdachighp 100k
-vholdmdachighp holdmdachighp xmdac.highp_bottom dc 0
-rholdmdachighn xmdac.highn_top holdmdachighn 100k
-vholdmdachighn holdmdachighn xmdac.highn_bottom dc 0
-rholdmdaczero xmdac.zero_top holdmdaczero 100k
-vholdmdaczero holdmdaczero xmdac.zero_bottom dc 0
-rholdloadinp xload.inp_top holdloadinp 100k
-vholdloadinp holdloadinp xload.inp_bottom dc 0
-rholdloadinn xload.inn_top holdloadinn 100k
-vholdloadinn holdloadinn xload.inn_bottom dc 0
-rholdloadtop xload.top_top holdloadtop 100k
-vholdloadtop holdloadtop xload.top_bottom dc 0
-rholdloadreset xload.reset_top holdloadreset 100k
-vholdloadreset holdloadreset xload.reset_bottom dc 0
-rholdloadflipp xload.flipp_top holdloadflipp 100k
-vholdloadflipp holdloadflipp xload.flipp_bottom dc 0
-rholdloadflipn xload.flipn_top holdloadflipn 100k
-vholdloadflipn holdloadflipn xload.flipn_bottom dc 0
-rholdloadhighp xload.highp_top holdloadhighp 100k
-vholdloadhighp holdloadhighp xload.highp_bottom dc 0
-rholdloadhighn xload.highn_top holdloadhighn 100k
-vholdloadhighn holdloadhighn xload.highn_bottom dc 0
-rholdloadzero xload.zero_top holdloadzero 100k
-vholdloadzero holdloadzero xload.zero_bottom dc 0
+* One hold for each bootswitch cell but the four reference switches, which stay open with D = 0.
+rholdmdacssp xmdac.xssp.boost holdmdacssp 100k
+vholdmdacssp holdmdacssp xmdac.xssp.base dc 0
+rholdmdacsfp xmdac.xsfp.boost holdmdacsfp 100k
+vholdmdacsfp holdmdacsfp xmdac.xsfp.base dc 0
+rholdmdactp xmdac.xtp.boost holdmdactp 100k
+vholdmdactp holdmdactp xmdac.xtp.base dc 0
+rholdmdacssn xmdac.xssn.boost holdmdacssn 100k
+vholdmdacssn holdmdacssn xmdac.xssn.base dc 0
+rholdmdacsfn xmdac.xsfn.boost holdmdacsfn 100k
+vholdmdacsfn holdmdacsfn xmdac.xsfn.base dc 0
+rholdmdactn xmdac.xtn.boost holdmdactn 100k
+vholdmdactn holdmdactn xmdac.xtn.base dc 0
+rholdmdacrpa xmdac.xrpa.boost holdmdacrpa 100k
+vholdmdacrpa holdmdacrpa xmdac.xrpa.base dc 0
+rholdmdacfpa xmdac.xfpa.boost holdmdacfpa 100k
+vholdmdacfpa holdmdacfpa xmdac.xfpa.base dc 0
+rholdmdaczpa xmdac.xzpa.boost holdmdaczpa 100k
+vholdmdaczpa holdmdaczpa xmdac.xzpa.base dc 0
+rholdmdacrna xmdac.xrna.boost holdmdacrna 100k
+vholdmdacrna holdmdacrna xmdac.xrna.base dc 0
+rholdmdacfna xmdac.xfna.boost holdmdacfna 100k
+vholdmdacfna holdmdacfna xmdac.xfna.base dc 0
+rholdmdaczna xmdac.xzna.boost holdmdaczna 100k
+vholdmdaczna holdmdaczna xmdac.xzna.base dc 0
+rholdmdacrpb xmdac.xrpb.boost holdmdacrpb 100k
+vholdmdacrpb holdmdacrpb xmdac.xrpb.base dc 0
+rholdmdacfpb xmdac.xfpb.boost holdmdacfpb 100k
+vholdmdacfpb holdmdacfpb xmdac.xfpb.base dc 0
+rholdmdaczpb xmdac.xzpb.boost holdmdaczpb 100k
+vholdmdaczpb holdmdaczpb xmdac.xzpb.base dc 0
+rholdmdacrnb xmdac.xrnb.boost holdmdacrnb 100k
+vholdmdacrnb holdmdacrnb xmdac.xrnb.base dc 0
+rholdmdacfnb xmdac.xfnb.boost holdmdacfnb 100k
+vholdmdacfnb holdmdacfnb xmdac.xfnb.base dc 0
+rholdmdacznb xmdac.xznb.boost holdmdacznb 100k
+vholdmdacznb holdmdacznb xmdac.xznb.base dc 0
+rholdloadssp xload.xssp.boost holdloadssp 100k
+vholdloadssp holdloadssp xload.xssp.base dc 0
+rholdloadsfp xload.xsfp.boost holdloadsfp 100k
+vholdloadsfp holdloadsfp xload.xsfp.base dc 0
+rholdloadtp xload.xtp.boost holdloadtp 100k
+vholdloadtp holdloadtp xload.xtp.base dc 0
+rholdloadssn xload.xssn.boost holdloadssn 100k
+vholdloadssn holdloadssn xload.xssn.base dc 0
+rholdloadsfn xload.xsfn.boost holdloadsfn 100k
+vholdloadsfn holdloadsfn xload.xsfn.base dc 0
+rholdloadtn xload.xtn.boost holdloadtn 100k
+vholdloadtn holdloadtn xload.xtn.base dc 0
+rholdloadrpa xload.xrpa.boost holdloadrpa 100k
+vholdloadrpa holdloadrpa xload.xrpa.base dc 0
+rholdloadfpa xload.xfpa.boost holdloadfpa 100k
+vholdloadfpa holdloadfpa xload.xfpa.base dc 0
+rholdloadzpa xload.xzpa.boost holdloadzpa 100k
+vholdloadzpa holdloadzpa xload.xzpa.base dc 0
+rholdloadrna xload.xrna.boost holdloadrna 100k
+vholdloadrna holdloadrna xload.xrna.base dc 0
+rholdloadfna xload.xfna.boost holdloadfna 100k
+vholdloadfna holdloadfna xload.xfna.base dc 0
+rholdloadzna xload.xzna.boost holdloadzna 100k
+vholdloadzna holdloadzna xload.xzna.base dc 0
+rholdloadrpb xload.xrpb.boost holdloadrpb 100k
+vholdloadrpb holdloadrpb xload.xrpb.base dc 0
+rholdloadfpb xload.xfpb.boost holdloadfpb 100k
+vholdloadfpb holdloadfpb xload.xfpb.base dc 0
+rholdloadzpb xload.xzpb.boost holdloadzpb 100k
+vholdloadzpb holdloadzpb xload.xzpb.base dc 0
+rholdloadrnb xload.xrnb.boost holdloadrnb 100k
+vholdloadrnb holdloadrnb xload.xrnb.base dc 0
+rholdloadfnb xload.xfnb.boost holdloadfnb 100k
+vholdloadfnb holdloadfnb xload.xfnb.base dc 0
+rholdloadznb xload.xznb.boost holdloadznb 100k
+vholdloadznb holdloadznb xload.xznb.base dc 0
 
 * CLOCKED COPY
 * The same mdac pair on the real phase generator and decoder, with every signal node on its bench level
@@ -125,20 +162,20 @@ option numdgt=10
 * BOOST VOLTAGES FROM THE CLOCKED COPY
 * Every boost capacitor has been charged once by the second amplify phase, which is the window.
 * Capacitors of open switches read about vdd, as they do in the stage.
-foreach name inp inn top reset flipp flipn highp highn zero
-  save v(xcopy.{$name}_top) v(xcopy.{$name}_bottom) v(xcopyload.{$name}_top) v(xcopyload.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  save v(xcopy.x{$name}.boost) v(xcopy.x{$name}.base) v(xcopyload.x{$name}.boost) v(xcopyload.x{$name}.base)
 end
-save @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] @m.xcopy.xmzp.msky130_fd_pr__nfet_01v8[gds]
-save @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds] @m.xcopyload.xmtp.msky130_fd_pr__nfet_01v8[gds]
-save @m.xcopyload.xmrp.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopy.xfpa.xms.msky130_fd_pr__nfet_01v8[gds] @m.xcopy.xzpa.xms.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopyload.xssp.xms.msky130_fd_pr__nfet_01v8[gds] @m.xcopyload.xtp.xms.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopyload.xrpa.xms.msky130_fd_pr__nfet_01v8[gds]
 tran 1n 200n
-foreach name inp inn top reset flipp flipn highp highn zero
-  let across = v(xcopy.{$name}_top) - v(xcopy.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  let across = v(xcopy.x{$name}.boost) - v(xcopy.x{$name}.base)
   let hold_mdac_$name = 0
   meas tran hold_mdac_$name avg across from=155n to=195n
   let value = hold_mdac_$name
   alter vholdmdac$name dc = $&value
-  let across = v(xcopyload.{$name}_top) - v(xcopyload.{$name}_bottom)
+  let across = v(xcopyload.x{$name}.boost) - v(xcopyload.x{$name}.base)
   let hold_load_$name = 0
   meas tran hold_load_$name avg across from=155n to=195n
   let value = hold_load_$name
@@ -149,11 +186,11 @@ end
 foreach name flip zero loadin loadtop loadreset
   let stage_gds_$name = 0
 end
-meas tran stage_gds_flip avg @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_zero avg @m.xcopy.xmzp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_loadin avg @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_loadtop avg @m.xcopyload.xmtp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_loadreset avg @m.xcopyload.xmrp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_flip avg @m.xcopy.xfpa.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_zero avg @m.xcopy.xzpa.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_loadin avg @m.xcopyload.xssp.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_loadtop avg @m.xcopyload.xtp.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_loadreset avg @m.xcopyload.xrpa.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
 set copyplot = $curplot
 delete all
 
@@ -163,23 +200,26 @@ let out_cm = (v(outp) + v(outn)) / 2
 let out_dm = v(outp) - v(outn)
 wrdata op.txt out_cm out_dm
 let supply = v(vdd)
-let gds_flip = @m.xmdac.xmfp.msky130_fd_pr__nfet_01v8[gds]
-let gds_zero = @m.xmdac.xmzp.msky130_fd_pr__nfet_01v8[gds]
-let gds_loadin = @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
-let gds_loadtop = @m.xload.xmtp.msky130_fd_pr__nfet_01v8[gds]
-let gds_loadreset = @m.xload.xmrp.msky130_fd_pr__nfet_01v8[gds]
-foreach name inp inn top reset flipp flipn highp highn zero
+let gds_flip = @m.xmdac.xfpa.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_zero = @m.xmdac.xzpa.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_loadin = @m.xload.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_loadtop = @m.xload.xtp.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_loadreset = @m.xload.xrpa.xms.msky130_fd_pr__nfet_01v8[gds]
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
   let hold_mdac_$name = {$copyplot}.hold_mdac_$name
   let hold_load_$name = {$copyplot}.hold_load_$name
 end
 foreach name flip zero loadin loadtop loadreset
   let stage_gds_$name = {$copyplot}.stage_gds_$name
 end
-wrdata switches.txt supply hold_mdac_inp hold_mdac_inn hold_mdac_top hold_mdac_reset hold_mdac_flipp
-+ hold_mdac_flipn hold_mdac_highp hold_mdac_highn hold_mdac_zero hold_load_inp hold_load_inn hold_load_top
-+ hold_load_reset hold_load_flipp hold_load_flipn hold_load_highp hold_load_highn hold_load_zero
-+ gds_flip gds_zero gds_loadin gds_loadtop gds_loadreset
-+ stage_gds_flip stage_gds_zero stage_gds_loadin stage_gds_loadtop stage_gds_loadreset
+wrdata switches.txt supply hold_mdac_ssp hold_mdac_sfp hold_mdac_tp hold_mdac_ssn hold_mdac_sfn hold_mdac_tn
++ hold_mdac_rpa hold_mdac_fpa hold_mdac_zpa hold_mdac_rna hold_mdac_fna hold_mdac_zna
++ hold_mdac_rpb hold_mdac_fpb hold_mdac_zpb hold_mdac_rnb hold_mdac_fnb hold_mdac_znb
++ hold_load_ssp hold_load_sfp hold_load_tp hold_load_ssn hold_load_sfn hold_load_tn hold_load_rpa
++ hold_load_fpa hold_load_zpa hold_load_rna hold_load_fna hold_load_zna hold_load_rpb
++ hold_load_fpb hold_load_zpb hold_load_rnb hold_load_fnb hold_load_znb gds_flip gds_zero
++ gds_loadin gds_loadtop gds_loadreset stage_gds_flip stage_gds_zero stage_gds_loadin
++ stage_gds_loadtop stage_gds_loadreset
 
 * DIFFERENTIAL, VOLTAGE THEN CURRENT
 alter vinjectp acmag=0.5

@@ -85,42 +85,79 @@ rloadoutn loadoutn vcm 1g noisy=0
 * follows its switch at every frequency as in the stage. The 100 kOhm is low because the boosted
 * node leaks 2.5 nA (tt) to 15 nA (ff) at 125 C, and 2.5 nA through 100 MOhm lowered the gate
 * by 0.25 V.
-rholdmdacinp xmdac.inp_top holdmdacinp 100k noisy=0
-vholdmdacinp holdmdacinp xmdac.inp_bottom dc 0
-rholdmdacinn xmdac.inn_top holdmdacinn 100k noisy=0
-vholdmdacinn holdmdacinn xmdac.inn_bottom dc 0
-rholdmdactop xmdac.top_top holdmdactop 100k noisy=0
-vholdmdactop holdmdactop xmdac.top_bottom dc 0
-rholdmdacreset xmdac.reset_top holdmdacreset 100k noisy=0
-vholdmdacreset holdmdacreset xmdac.reset_bottom dc 0
-rholdmdacflipp xmdac.flipp_top holdmdacflipp 100k noisy=0
-vholdmdacflipp holdmdacflipp xmdac.flipp_bottom dc 0
-rholdmdacflipn xmdac.flipn_top holdmdacflipn 100k noisy=0
-vholdmdacflipn holdmdacflipn xmdac.flipn_bottom dc 0
-rholdmdachighp xmdac.highp_top holdmdachighp 100k noisy=0
-vholdmdachighp holdmdachighp xmdac.highp_bottom dc 0
-rholdmdachighn xmdac.highn_top holdmdachighn 100k noisy=0
-vholdmdachighn holdmdachighn xmdac.highn_bottom dc 0
-rholdmdaczero xmdac.zero_top holdmdaczero 100k noisy=0
-vholdmdaczero holdmdaczero xmdac.zero_bottom dc 0
-rholdloadinp xload.inp_top holdloadinp 100k noisy=0
-vholdloadinp holdloadinp xload.inp_bottom dc 0
-rholdloadinn xload.inn_top holdloadinn 100k noisy=0
-vholdloadinn holdloadinn xload.inn_bottom dc 0
-rholdloadtop xload.top_top holdloadtop 100k noisy=0
-vholdloadtop holdloadtop xload.top_bottom dc 0
-rholdloadreset xload.reset_top holdloadreset 100k noisy=0
-vholdloadreset holdloadreset xload.reset_bottom dc 0
-rholdloadflipp xload.flipp_top holdloadflipp 100k noisy=0
-vholdloadflipp holdloadflipp xload.flipp_bottom dc 0
-rholdloadflipn xload.flipn_top holdloadflipn 100k noisy=0
-vholdloadflipn holdloadflipn xload.flipn_bottom dc 0
-rholdloadhighp xload.highp_top holdloadhighp 100k noisy=0
-vholdloadhighp holdloadhighp xload.highp_bottom dc 0
-rholdloadhighn xload.highn_top holdloadhighn 100k noisy=0
-vholdloadhighn holdloadhighn xload.highn_bottom dc 0
-rholdloadzero xload.zero_top holdloadzero 100k noisy=0
-vholdloadzero holdloadzero xload.zero_bottom dc 0
+* One hold for each bootswitch cell but the four reference switches, which stay open with D = 0.
+rholdmdacssp xmdac.xssp.boost holdmdacssp 100k noisy=0
+vholdmdacssp holdmdacssp xmdac.xssp.base dc 0
+rholdmdacsfp xmdac.xsfp.boost holdmdacsfp 100k noisy=0
+vholdmdacsfp holdmdacsfp xmdac.xsfp.base dc 0
+rholdmdactp xmdac.xtp.boost holdmdactp 100k noisy=0
+vholdmdactp holdmdactp xmdac.xtp.base dc 0
+rholdmdacssn xmdac.xssn.boost holdmdacssn 100k noisy=0
+vholdmdacssn holdmdacssn xmdac.xssn.base dc 0
+rholdmdacsfn xmdac.xsfn.boost holdmdacsfn 100k noisy=0
+vholdmdacsfn holdmdacsfn xmdac.xsfn.base dc 0
+rholdmdactn xmdac.xtn.boost holdmdactn 100k noisy=0
+vholdmdactn holdmdactn xmdac.xtn.base dc 0
+rholdmdacrpa xmdac.xrpa.boost holdmdacrpa 100k noisy=0
+vholdmdacrpa holdmdacrpa xmdac.xrpa.base dc 0
+rholdmdacfpa xmdac.xfpa.boost holdmdacfpa 100k noisy=0
+vholdmdacfpa holdmdacfpa xmdac.xfpa.base dc 0
+rholdmdaczpa xmdac.xzpa.boost holdmdaczpa 100k noisy=0
+vholdmdaczpa holdmdaczpa xmdac.xzpa.base dc 0
+rholdmdacrna xmdac.xrna.boost holdmdacrna 100k noisy=0
+vholdmdacrna holdmdacrna xmdac.xrna.base dc 0
+rholdmdacfna xmdac.xfna.boost holdmdacfna 100k noisy=0
+vholdmdacfna holdmdacfna xmdac.xfna.base dc 0
+rholdmdaczna xmdac.xzna.boost holdmdaczna 100k noisy=0
+vholdmdaczna holdmdaczna xmdac.xzna.base dc 0
+rholdmdacrpb xmdac.xrpb.boost holdmdacrpb 100k noisy=0
+vholdmdacrpb holdmdacrpb xmdac.xrpb.base dc 0
+rholdmdacfpb xmdac.xfpb.boost holdmdacfpb 100k noisy=0
+vholdmdacfpb holdmdacfpb xmdac.xfpb.base dc 0
+rholdmdaczpb xmdac.xzpb.boost holdmdaczpb 100k noisy=0
+vholdmdaczpb holdmdaczpb xmdac.xzpb.base dc 0
+rholdmdacrnb xmdac.xrnb.boost holdmdacrnb 100k noisy=0
+vholdmdacrnb holdmdacrnb xmdac.xrnb.base dc 0
+rholdmdacfnb xmdac.xfnb.boost holdmdacfnb 100k noisy=0
+vholdmdacfnb holdmdacfnb xmdac.xfnb.base dc 0
+rholdmdacznb xmdac.xznb.boost holdmdacznb 100k noisy=0
+vholdmdacznb holdmdacznb xmdac.xznb.base dc 0
+rholdloadssp xload.xssp.boost holdloadssp 100k noisy=0
+vholdloadssp holdloadssp xload.xssp.base dc 0
+rholdloadsfp xload.xsfp.boost holdloadsfp 100k noisy=0
+vholdloadsfp holdloadsfp xload.xsfp.base dc 0
+rholdloadtp xload.xtp.boost holdloadtp 100k noisy=0
+vholdloadtp holdloadtp xload.xtp.base dc 0
+rholdloadssn xload.xssn.boost holdloadssn 100k noisy=0
+vholdloadssn holdloadssn xload.xssn.base dc 0
+rholdloadsfn xload.xsfn.boost holdloadsfn 100k noisy=0
+vholdloadsfn holdloadsfn xload.xsfn.base dc 0
+rholdloadtn xload.xtn.boost holdloadtn 100k noisy=0
+vholdloadtn holdloadtn xload.xtn.base dc 0
+rholdloadrpa xload.xrpa.boost holdloadrpa 100k noisy=0
+vholdloadrpa holdloadrpa xload.xrpa.base dc 0
+rholdloadfpa xload.xfpa.boost holdloadfpa 100k noisy=0
+vholdloadfpa holdloadfpa xload.xfpa.base dc 0
+rholdloadzpa xload.xzpa.boost holdloadzpa 100k noisy=0
+vholdloadzpa holdloadzpa xload.xzpa.base dc 0
+rholdloadrna xload.xrna.boost holdloadrna 100k noisy=0
+vholdloadrna holdloadrna xload.xrna.base dc 0
+rholdloadfna xload.xfna.boost holdloadfna 100k noisy=0
+vholdloadfna holdloadfna xload.xfna.base dc 0
+rholdloadzna xload.xzna.boost holdloadzna 100k noisy=0
+vholdloadzna holdloadzna xload.xzna.base dc 0
+rholdloadrpb xload.xrpb.boost holdloadrpb 100k noisy=0
+vholdloadrpb holdloadrpb xload.xrpb.base dc 0
+rholdloadfpb xload.xfpb.boost holdloadfpb 100k noisy=0
+vholdloadfpb holdloadfpb xload.xfpb.base dc 0
+rholdloadzpb xload.xzpb.boost holdloadzpb 100k noisy=0
+vholdloadzpb holdloadzpb xload.xzpb.base dc 0
+rholdloadrnb xload.xrnb.boost holdloadrnb 100k noisy=0
+vholdloadrnb holdloadrnb xload.xrnb.base dc 0
+rholdloadfnb xload.xfnb.boost holdloadfnb 100k noisy=0
+vholdloadfnb holdloadfnb xload.xfnb.base dc 0
+rholdloadznb xload.xznb.boost holdloadznb 100k noisy=0
+vholdloadznb holdloadznb xload.xznb.base dc 0
 
 * CLOCKED COPY
 * The same mdac pair on the real phase generator and decoder, with every signal node on its bench level
@@ -152,19 +189,19 @@ option numdgt=10
 
 * BOOST VOLTAGES FROM THE CLOCKED COPY
 * Every boost capacitor has been charged once by the second period, whose two halves are the windows.
-foreach name inp inn top reset flipp flipn highp highn zero
-  save v(xcopy.{$name}_top) v(xcopy.{$name}_bottom) v(xcopyload.{$name}_top) v(xcopyload.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  save v(xcopy.x{$name}.boost) v(xcopy.x{$name}.base) v(xcopyload.x{$name}.boost) v(xcopyload.x{$name}.base)
 end
-save @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds]
-save @m.xcopy.xmtp.msky130_fd_pr__nfet_01v8[gds] @m.xcopy.xmisp.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopy.xfpa.xms.msky130_fd_pr__nfet_01v8[gds] @m.xcopyload.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
+save @m.xcopy.xtp.xms.msky130_fd_pr__nfet_01v8[gds] @m.xcopy.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
 tran 1n 200n
-foreach name inp inn top reset flipp flipn highp highn zero
-  let across = v(xcopy.{$name}_top) - v(xcopy.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  let across = v(xcopy.x{$name}.boost) - v(xcopy.x{$name}.base)
   let hold_mdac_$name = 0
   meas tran hold_mdac_$name avg across from=155n to=195n
   let sample_mdac_$name = 0
   meas tran sample_mdac_$name avg across from=105n to=145n
-  let across = v(xcopyload.{$name}_top) - v(xcopyload.{$name}_bottom)
+  let across = v(xcopyload.x{$name}.boost) - v(xcopyload.x{$name}.base)
   let hold_load_$name = 0
   meas tran hold_load_$name avg across from=155n to=195n
   let sample_load_$name = 0
@@ -175,15 +212,15 @@ end
 foreach name flip loadin top in
   let stage_gds_$name = 0
 end
-meas tran stage_gds_flip avg @m.xcopy.xmfp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_loadin avg @m.xcopyload.xmisp.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
-meas tran stage_gds_top avg @m.xcopy.xmtp.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
-meas tran stage_gds_in avg @m.xcopy.xmisp.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
+meas tran stage_gds_flip avg @m.xcopy.xfpa.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_loadin avg @m.xcopyload.xssp.xms.msky130_fd_pr__nfet_01v8[gds] from=155n to=195n
+meas tran stage_gds_top avg @m.xcopy.xtp.xms.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
+meas tran stage_gds_in avg @m.xcopy.xssp.xms.msky130_fd_pr__nfet_01v8[gds] from=105n to=145n
 set copyplot = $curplot
 delete all
 
 * PHASE 2, AMPLIFY
-foreach name inp inn top reset flipp flipn highp highn zero
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
   let value = {$copyplot}.hold_mdac_$name
   alter vholdmdac$name dc = $&value
   let value = {$copyplot}.hold_load_$name
@@ -192,8 +229,8 @@ end
 op
 let out_cm = (v(outp) + v(outn)) / 2
 wrdata op.txt out_cm
-let gds_flip = @m.xmdac.xmfp.msky130_fd_pr__nfet_01v8[gds]
-let gds_loadin = @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
+let gds_flip = @m.xmdac.xfpa.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_loadin = @m.xload.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
 set phase2plot = $curplot
 noise v(loadp, loadn) vinput dec 50 10k 100g 1
 print all > phase2_totals.txt
@@ -222,7 +259,7 @@ alter vp2e dc = 0
 alter vp2eb dc = $&supply
 alter vselz dc = 0
 alter vselzb dc = $&supply
-foreach name inp inn top reset flipp flipn highp highn zero
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
   let value = {$copyplot}.sample_mdac_$name
   alter vholdmdac$name dc = $&value
   let value = {$copyplot}.sample_load_$name
@@ -230,11 +267,11 @@ foreach name inp inn top reset flipp flipn highp highn zero
 end
 op
 let supply = v(vdd)
-let gds_top = @m.xmdac.xmtp.msky130_fd_pr__nfet_01v8[gds]
-let gds_in = @m.xmdac.xmisp.msky130_fd_pr__nfet_01v8[gds]
+let gds_top = @m.xmdac.xtp.xms.msky130_fd_pr__nfet_01v8[gds]
+let gds_in = @m.xmdac.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
 let gds_flip = {$phase2plot}.gds_flip
 let gds_loadin = {$phase2plot}.gds_loadin
-foreach name inp inn top reset flipp flipn highp highn zero
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
   let hold_mdac_$name = {$copyplot}.hold_mdac_$name
   let hold_load_$name = {$copyplot}.hold_load_$name
   let sample_mdac_$name = {$copyplot}.sample_mdac_$name
@@ -243,14 +280,19 @@ end
 foreach name flip loadin top in
   let stage_gds_$name = {$copyplot}.stage_gds_$name
 end
-wrdata switches.txt supply hold_mdac_inp hold_mdac_inn hold_mdac_top hold_mdac_reset hold_mdac_flipp
-+ hold_mdac_flipn hold_mdac_highp hold_mdac_highn hold_mdac_zero hold_load_inp hold_load_inn hold_load_top
-+ hold_load_reset hold_load_flipp hold_load_flipn hold_load_highp hold_load_highn hold_load_zero
-+ sample_mdac_inp sample_mdac_inn sample_mdac_top sample_mdac_reset sample_mdac_flipp
-+ sample_mdac_flipn sample_mdac_highp sample_mdac_highn sample_mdac_zero sample_load_inp sample_load_inn
-+ sample_load_top sample_load_reset sample_load_flipp sample_load_flipn sample_load_highp sample_load_highn
-+ sample_load_zero gds_flip gds_loadin gds_top gds_in
-+ stage_gds_flip stage_gds_loadin stage_gds_top stage_gds_in
+wrdata switches.txt supply hold_mdac_ssp hold_mdac_sfp hold_mdac_tp hold_mdac_ssn hold_mdac_sfn hold_mdac_tn
++ hold_mdac_rpa hold_mdac_fpa hold_mdac_zpa hold_mdac_rna hold_mdac_fna hold_mdac_zna
++ hold_mdac_rpb hold_mdac_fpb hold_mdac_zpb hold_mdac_rnb hold_mdac_fnb hold_mdac_znb
++ hold_load_ssp hold_load_sfp hold_load_tp hold_load_ssn hold_load_sfn hold_load_tn hold_load_rpa
++ hold_load_fpa hold_load_zpa hold_load_rna hold_load_fna hold_load_zna hold_load_rpb
++ hold_load_fpb hold_load_zpb hold_load_rnb hold_load_fnb hold_load_znb sample_mdac_ssp
++ sample_mdac_sfp sample_mdac_tp sample_mdac_ssn sample_mdac_sfn sample_mdac_tn sample_mdac_rpa
++ sample_mdac_fpa sample_mdac_zpa sample_mdac_rna sample_mdac_fna sample_mdac_zna sample_mdac_rpb
++ sample_mdac_fpb sample_mdac_zpb sample_mdac_rnb sample_mdac_fnb sample_mdac_znb sample_load_ssp
++ sample_load_sfp sample_load_tp sample_load_ssn sample_load_sfn sample_load_tn sample_load_rpa
++ sample_load_fpa sample_load_zpa sample_load_rna sample_load_fna sample_load_zna sample_load_rpb
++ sample_load_fpb sample_load_zpb sample_load_rnb sample_load_fnb sample_load_znb gds_flip
++ gds_loadin gds_top gds_in stage_gds_flip stage_gds_loadin stage_gds_top stage_gds_in
 ac lin 1 10meg 10meg
 let top_re = real(v(xp) - v(xn))
 let top_im = imag(v(xp) - v(xn))

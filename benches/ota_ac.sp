@@ -43,24 +43,43 @@ rloadoutn loadoutn vcm 1g
 * A boosted gate floats at DC, so the operating point would leave the load's switches nearly off. Each
 * boost capacitor gets a source across it, set from the clocked copy below. The 100 kOhm is low because
 * the boosted node leaks up to 15 nA at 125 C.
-rholdinp xload.inp_top holdinp 100k
-vholdinp holdinp xload.inp_bottom dc 0
-rholdinn xload.inn_top holdinn 100k
-vholdinn holdinn xload.inn_bottom dc 0
-rholdtop xload.top_top holdtop 100k
-vholdtop holdtop xload.top_bottom dc 0
-rholdreset xload.reset_top holdreset 100k
-vholdreset holdreset xload.reset_bottom dc 0
-rholdflipp xload.flipp_top holdflipp 100k
-vholdflipp holdflipp xload.flipp_bottom dc 0
-rholdflipn xload.flipn_top holdflipn 100k
-vholdflipn holdflipn xload.flipn_bottom dc 0
-rholdhighp xload.highp_top holdhighp 100k
-vholdhighp holdhighp xload.highp_bottom dc 0
-rholdhighn xload.highn_top holdhighn 100k
-vholdhighn holdhighn xload.highn_bottom dc 0
-rholdzero xload.zero_top holdzero 100k
-vholdzero holdzero xload.zero_bottom dc 0
+* One hold for each bootswitch cell but the four reference switches, which stay open with D = 0.
+rholdssp xload.xssp.boost holdssp 100k
+vholdssp holdssp xload.xssp.base dc 0
+rholdsfp xload.xsfp.boost holdsfp 100k
+vholdsfp holdsfp xload.xsfp.base dc 0
+rholdtp xload.xtp.boost holdtp 100k
+vholdtp holdtp xload.xtp.base dc 0
+rholdssn xload.xssn.boost holdssn 100k
+vholdssn holdssn xload.xssn.base dc 0
+rholdsfn xload.xsfn.boost holdsfn 100k
+vholdsfn holdsfn xload.xsfn.base dc 0
+rholdtn xload.xtn.boost holdtn 100k
+vholdtn holdtn xload.xtn.base dc 0
+rholdrpa xload.xrpa.boost holdrpa 100k
+vholdrpa holdrpa xload.xrpa.base dc 0
+rholdfpa xload.xfpa.boost holdfpa 100k
+vholdfpa holdfpa xload.xfpa.base dc 0
+rholdzpa xload.xzpa.boost holdzpa 100k
+vholdzpa holdzpa xload.xzpa.base dc 0
+rholdrna xload.xrna.boost holdrna 100k
+vholdrna holdrna xload.xrna.base dc 0
+rholdfna xload.xfna.boost holdfna 100k
+vholdfna holdfna xload.xfna.base dc 0
+rholdzna xload.xzna.boost holdzna 100k
+vholdzna holdzna xload.xzna.base dc 0
+rholdrpb xload.xrpb.boost holdrpb 100k
+vholdrpb holdrpb xload.xrpb.base dc 0
+rholdfpb xload.xfpb.boost holdfpb 100k
+vholdfpb holdfpb xload.xfpb.base dc 0
+rholdzpb xload.xzpb.boost holdzpb 100k
+vholdzpb holdzpb xload.xzpb.base dc 0
+rholdrnb xload.xrnb.boost holdrnb 100k
+vholdrnb holdrnb xload.xrnb.base dc 0
+rholdfnb xload.xfnb.boost holdfnb 100k
+vholdfnb holdfnb xload.xfnb.base dc 0
+rholdznb xload.xznb.boost holdznb 100k
+vholdznb holdznb xload.xznb.base dc 0
 
 * CLOCKED COPY
 * The same load on the real phase generator, its inputs at vcm, run for two clock periods. Phase 1 is
@@ -95,12 +114,12 @@ set wr_vecnames
 option numdgt=10
 
 * BOOST VOLTAGES FROM THE CLOCKED COPY, IN ITS SECOND SAMPLING PHASE
-foreach name inp inn top reset flipp flipn highp highn zero
-  save v(xcopyload.{$name}_top) v(xcopyload.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  save v(xcopyload.x{$name}.boost) v(xcopyload.x{$name}.base)
 end
 tran 1n 200n
-foreach name inp inn top reset flipp flipn highp highn zero
-  let across = v(xcopyload.{$name}_top) - v(xcopyload.{$name}_bottom)
+foreach name ssp sfp tp ssn sfn tn rpa fpa zpa rna fna zna rpb fpb zpb rnb fnb znb
+  let across = v(xcopyload.x{$name}.boost) - v(xcopyload.x{$name}.base)
   let hold_$name = 0
   meas tran hold_$name avg across from=155n to=195n
   let value = hold_$name
@@ -112,7 +131,7 @@ end
 delete all
 
 op
-let ron_loadin_ohm = 1 / @m.xload.xmisp.msky130_fd_pr__nfet_01v8[gds]
+let ron_loadin_ohm = 1 / @m.xload.xssp.xms.msky130_fd_pr__nfet_01v8[gds]
 echo "ron_loadin_ohm = $&ron_loadin_ohm"
 let out_cm = (v(outp) + v(outn)) / 2
 let bias_vbcm = v(vbcm)
@@ -125,6 +144,9 @@ let gain_im = imag(v(outp) - v(outn))
 wrdata ac.txt gain_re gain_im
 
 * 25 uV steps give the chord gain within 0.02 dB of 4 uV steps at tt (72.19 dB) with a sixth of the points
+* The extracted OTA has a device for each finger, and with the default 50 iterations nearly every point
+* of the sweep fell back to gmin stepping (30 minutes a corner); 400 leave four such points.
+option itl2=400
 dc vdiff -4m 4m 25u
 let out_diff = v(outp) - v(outn)
 let out_cm_dc = (v(outp) + v(outn)) / 2

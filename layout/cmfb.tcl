@@ -116,7 +116,7 @@ rect m2 0 [expr {$gateline(p1b) - 0.16}] $end [expr {$gateline(p1b) + 0.16}]
 
 # SENSE CAPACITORS
 # Two equal square units in one orientation, with their top plates (cmc) joined in metal4 below them
-set side 10.0
+set side 18.0
 set half [expr {$side / 2.0}]
 set capy [expr {9.0 + $half}]
 set capx [list [expr {$half + 1.0}] [expr {3.0 * $half + 5.0}]]
@@ -124,8 +124,8 @@ foreach name {C1 C2} x $capx {
     device x$name sky130_fd_pr__cap_mim_m3_1 [expr {$x - $half - 0.93}] $capy w $side l $side
     rect m4 [expr {$x - 1.0}] 6.6 [expr {$x + 1.0}] [expr {$capy - $half + 0.4}]
 }
-rect m4 [expr {[lindex $capx 0] - 1.0}] 6.6 [expr {[lindex $capx 1] + 1.0}] 7.4
 set drop [expr {[lindex $right 1] + 1.3}]
+rect m4 [expr {min($drop - 0.3, [lindex $capx 0] - 1.0)}] 6.6 [expr {[lindex $capx 1] + 1.0}] 7.4
 via2 $drop $strap(cmc)
 rect m3 [expr {$drop - 0.2}] $strap(cmc) [expr {$drop + 0.2}] 7.0
 via3 $drop 7.0
