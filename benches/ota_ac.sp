@@ -137,17 +137,27 @@ let out_cm = (v(outp) + v(outn)) / 2
 let bias_vbcm = v(vbcm)
 let cmc_op = v(cmc)
 wrdata op.txt out_cm bias_vbcm cmc_op
+let out_dm0 = v(outp) - v(outn)
+set opplot = $curplot
 
 ac dec 40 1 1g
 let gain_re = real(v(outp) - v(outn))
 let gain_im = imag(v(outp) - v(outn))
 wrdata ac.txt gain_re gain_im
 
-* 25 uV steps give the chord gain within 0.02 dB of 4 uV steps at tt (72.19 dB) with a sixth of the points
-* The extracted OTA has a device for each finger, and with the default 50 iterations nearly every point
-* of the sweep fell back to gmin stepping (30 minutes a corner); 400 leave four such points.
-option itl2=400
-dc vdiff -4m 4m 25u
+* CHORD SWEEP
+* The chord runs between the inputs that give -0.5 V and +0.5 V differential out. The sweep spans twice
+* that input range either side of the input that nulls the output, in steps that move the output by
+* about 50 mV, from the operating point's output and the gain at 1 Hz. A fixed sweep over plus and
+* minus 4 mV in 25 uV steps moved the output 125 mV a step, and on the extracted OTA nearly every
+* point fell back to gmin stepping (10 to 30 minutes a corner).
+let gain_dc = gain_re[0]
+let null_input = -{$opplot}.out_dm0 / gain_dc
+let half_chord = 0.5 / abs(gain_dc)
+let sweep_low = null_input - 2 * half_chord
+let sweep_high = null_input + 2 * half_chord
+let sweep_step = half_chord / 10
+dc vdiff $&sweep_low $&sweep_high $&sweep_step
 let out_diff = v(outp) - v(outn)
 let out_cm_dc = (v(outp) + v(outn)) / 2
 wrdata dc.txt out_diff out_cm_dc
