@@ -88,10 +88,11 @@ crossings: netlists
 	  { echo; cat build/signoff/crossings/spec/table.md; } >> doc/runs/crossings.txt 2>&1; \
 	  cat doc/runs/crossings.txt; exit $$status
 
-# 200 mismatch samples of the yield row (1.62 V, 125 C); the result is kept even when it fails
-yield200: netlists layout
+# 200 mismatch samples of the yield row (1.62 V, 125 C) on the schematic, outside CI; the result is kept
+# even when it fails
+yield200: netlists
 	@mkdir -p doc/runs
-	-signoff sim $(CONFIG) stage_settle --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
+	-signoff sim $(CONFIG) stage_settle --schematic --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
 
 clean:
 	rm -rf build

@@ -50,4 +50,8 @@ The first OTA layout had its bus on the right, so the inp and inn lines ran side
 
 ### ota_ac stopped at the time limit on the extracted OTA
 
-The extracted OTA has 769 transistors, one for each finger and dummy, against 13 in the schematic. ota_ac sweeps the input over 2001 DC points, and on the extracted netlist nearly every point needs dynamic gmin stepping (1659 times at ss_hot, against 726 on the schematic), so one corner takes 29 to 31 minutes on one thread. In the first whole run of signoff/jasra_core.toml, tt, ss_cold and ff_cold were stopped at signoff's 30-minute limit. The bench now has `minutes = 60` in that configuration. The ota_ac bench of signoff/jasra.toml simulates the same extracted OTA and has no such entry yet.
+The extracted OTA has 769 transistors, one for each finger and dummy, against 13 in the schematic. ota_ac sweeps the input over 2001 DC points, and on the extracted netlist nearly every point needs dynamic gmin stepping (1659 times at ss_hot, against 726 on the schematic), so one corner takes 29 to 31 minutes on one thread. In the first whole run of signoff/jasra_core.toml, tt, ss_cold and ff_cold were stopped at signoff's 30-minute limit. A sweep of 321 points in 25 uV steps fared little better: raising the iteration limit to 400 cut the gmin fallbacks to four in a plain ngspice run, but under signoff's HSPICE compatibility mode (ngbehavior=hsa) nearly every point still fell back, and one corner ran over 10 minutes. The sweep now covers only the chord: after the operating point and the AC run, the deck takes the input that nulls the output from the gain at 1 Hz and sweeps 41 points over twice the chord's input range around it, so each step moves the output by about 50 mV. ota_ac on the extracted OTA then took 2 min 54 s at tt (`signoff sim signoff/jasra.toml ota_ac --corner tt`), with chord gain 75.0 dB against 75.4 dB at DC, and the configuration needs no longer time limit.
+
+### The CMFB's cmc drop missed its metal4 bar
+
+With the sense caps at the schematic's 18 um square (the first layout drew 10 um), the caps moved right and the metal4 bar that joins their top plates began right of the via stack that brings cmc up from the switch row. DRC found a lone metal4 square under the minimum area and LVS an unconnected cmc. The bar now starts at whichever of the two lies further left.
