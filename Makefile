@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout plots sizing stage test check signoff pending run-times crossings yield200 clean
+.PHONY: all netlists schematics layout plots sizing stage test check signoff pending run-times crossings schematic-corners yield200 clean
 
 all: netlists stage
 
@@ -87,6 +87,16 @@ crossings: netlists
 	signoff run benches/crossings.toml -j 2 > doc/runs/crossings.txt 2>&1; status=$$?; \
 	  { echo; cat build/signoff/crossings/spec/table.md; } >> doc/runs/crossings.txt 2>&1; \
 	  cat doc/runs/crossings.txt; exit $$status
+
+# the stage benches on the schematic at the five corners, without mismatch, for the datasheet's schematic
+# column; outside CI, and the report is kept even when it fails
+STAGE_BENCHES := stage_settle stage_function ota_ac loop noise bias_startup bootswitch_stress
+schematic-corners: netlists
+	@mkdir -p doc/runs
+	signoff sim $(CONFIG) $(STAGE_BENCHES) --schematic --samples 0 -j 8 --out build/signoff/schematic \
+	  > doc/runs/schematic-corners.txt 2>&1; status=$$?; \
+	  { echo; cat build/signoff/schematic/spec/table.md; } >> doc/runs/schematic-corners.txt 2>&1; \
+	  cat doc/runs/schematic-corners.txt; exit $$status
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C) on the schematic, outside CI; the result is kept
 # even when it fails

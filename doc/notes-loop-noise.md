@@ -39,6 +39,7 @@ The next stage's own switches put their kT/C across its sampling capacitors too,
 - **Sampled term counted kT/Cs.** The old phase 1 term took the voltage across Cs and scaled it by (Ctop / Cf)^2. That counts kT/Cs rather than the charge frozen on the top plate and read about twice kT Ctop / Cf^2 per side (7.9e-8 to 9.8e-8 V^2 in all). The charge estimate above replaced it.
 - **Next-stage switches in the amplify term.** The reading across the next stage's sampling capacitors included that stage's own input and top-plate switches, 0.98e-8 V^2 at tt and 1.11e-8 at ff_cold. They belong to the next stage's budget, and the post script now takes out every device of the next-stage instance from the per-device summary.
 - **Sampled term under kT/C.** The frozen-charge figure read 7 to 9% under 2 kT (Cs + Cf + Cp) / Cf^2, because .noise gives the kit's triode switch about 0.87 kT/C. The sampled term is now the larger of the two.
+- **Probes left behind by the bootswitch cell.** When the bootstrap moved into its own cell, the loop, noise and ota_ac decks still named the mdac's old boost nodes (xmdac.inp_top and the like) and switch devices (xmdac.xmfp), so ngspice stopped. Each deck now holds the boost capacitor of every bootswitch cell but the four reference switches, which stay open with D = 0, from xmdac.xssp.boost to xmdac.xssp.base and so on, and reads the switch conductance from the cell's own device (xmdac.xfpa.xms).
 - **Bench resistors made noise.** A 100 MOhm resistor on a summing node puts kT/Cf of noise on the output below about 2 kHz, part of which lands above the 10 kHz start. Every bench resistor in the noise deck is now noiseless.
 
 ## Results (schematic)
@@ -117,4 +118,3 @@ The hand formula is the larger sampled term at every corner, by 8 to 9%. The row
 | case | figure | cause | status |
 |---|---|---|---|
 | noise at 125 C | 9.1e-8 to 1.34e-7 V^2 against 7.9e-8 | amplify-phase term 6.0e-8 to 9.3e-8, mostly OTA channel noise | open, needs larger caps and OTA currents, best case ss at 9.1e-8 |
-| bench names inside the mdac | the hold and conductance probes of loop, noise and ota_ac use the mdac instances' *_top and *_bottom nodes and @m device paths | these exist only in the schematic netlist | if the mdac gets a layout, its boost nodes must be labelled and the device checks need --schematic; a bootswitch cell moves them one level down, and the probes must follow |
