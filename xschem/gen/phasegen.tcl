@@ -32,7 +32,18 @@ inverter MCK 0 0 clk clkb 1 2 0.15
 # each side waits for the other side's driven complement, so the gap holds whatever the line load
 sch::text "NON-OVERLAP LATCH" 0 300
 nand MNA 0 400 clk p2b start1 "phase 1 side"
-nand MNB 600 400 clkb p1b start2 "phase 2 side"
+nand MNB 600 400 clkb p1b_late start2 "phase 2 side"
+
+# DECISION DELAY
+# The comparators clocked by p1b still need about 1.5 ns at ss, -40 C with a 1.98 V supply, where
+# the gates alone leave 1.2 ns before p2 rises. The added delay is an RC rather than more gates,
+# because gate delay at ss, -40 C grows about 1.75 times from 1.98 to 1.62 V, and the p2 window
+# would lose that much more.
+sch::text "DECISION DELAY" 1200 300
+sch::rpoly RD 1200 400 0.35 10 p1b p1b_ramp vss "about 10 kOhm, with CD 0.4 ns to half the supply"
+sch::mim CD 1400 400 5 p1b_ramp vss "about 60 fF, independent of the supply"
+inverter MLA 1600 400 p1b_ramp p1_late 0.42 0.84 0.15 "minimum size, squares up the ramp"
+inverter MLB 1800 400 p1_late p1b_late 0.42 0.84 0.15 "minimum size, drives one NAND input"
 
 # DELAY CHAINS AND DRIVERS
 set y 1000

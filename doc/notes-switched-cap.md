@@ -27,7 +27,7 @@ Note that the bootstraps start from the operating point with their capacitors un
 
 ## Phase-line load
 
-The drivers end in 4/8 um inverters, sized for about 250 fF. From the netlists of the first stage (0.7 pF, shared bootstraps), the gate and wire load on each line is estimated as follows. The bootswitch cells add about 4 um of gate on ck and 6 um on ckb per cell, and amplify_window_ns stays above 46.9 ns at every corner with them.
+The drivers end in 4/8 um inverters, sized for about 250 fF. From the netlists of the first stage (0.7 pF, shared bootstraps), the gate and wire load on each line is estimated as follows. The bootswitch cells add about 4 um of gate on ck and 6 um on ckb per cell, and amplify_window_ns stays above 46.0 ns at every corner with them and the decision delay.
 
 | line | own mdac | next-stage mdac | comparators, decode, cmfb | total |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The runner exits with an error when a deck fails to run or leaves a figure empty
 
 The path row runs phasegen, subadc, decode and the mdac with a behavioural amplifier in place of the OTA and CMFB, through 500 Ohm per input leg, and compares each residue with 2 vin - D vref. Its inputs are +0.3, -0.3, +0.1, +0.14, -0.14 and +0.4 V, so the slowest decisions are the three that lie 15 to 25 mV from a threshold.
 
-Both crossings keep every block working, and the switch, phase and decode rules hold there. The decision rule is missed at the slow and cold crossing and, by a few picoseconds, at ff, 1.98 V, -40 C. At ss, 1.98 V, -40 C the high supply shortens the non-overlap gap to 1.18 ns in the path, while the comparator stays as slow as at ss, 1.62 V, -40 C. The hi decision for +0.1 V then comes 0.49 ns after p2 rises, and the select follows 0.67 ns after p2 instead of 0.2 ns. At ff, 1.98 V, -40 C the same decision is 12 ps after p2 rises, which the select timing does not show. Neither case affects the residue, only the settling time left after the select rises.
+Both crossings keep every block working, and the switch, phase and decode rules hold there. The decision rule is missed at the slow and cold crossing and, by a few picoseconds, at ff, 1.98 V, -40 C. At ss, 1.98 V, -40 C the high supply shortens the non-overlap gap to 1.18 ns in the path, while the comparator stays as slow as at ss, 1.62 V, -40 C. The hi decision for +0.1 V then comes 0.49 ns after p2 rises, and the select follows 0.67 ns after p2 instead of 0.2 ns. At ff, 1.98 V, -40 C the same decision is 12 ps after p2 rises, which the select timing does not show. Neither case affects the residue, only the settling time left after the select rises. The decision delay in phasegen (see below) has since closed both.
 
 The comparator offset comes from the comparator_offset bench, a 300 mV ramp over 300 decisions through 500 Ohm, with the ladder for the threshold and the decoder as load:
 
@@ -104,3 +104,29 @@ bootswitch_stress runs the stage over full-scale conversions and prints the larg
 | 9 | as 5, the discharge MD at 1 um | 163 | 144 | | MC of the reference switches |
 
 As the cell turns on, MG shares the boosted charge with the switch gate while the bottom plate floats, so the plate dips about 0.36 V below vss at ff_cold and ML and MH see the supply plus the dip. MJ removes the dip, but a strong MJ lifts the plate to the input before the gate has risen, and MC sees the boosted plate against its low gate. A weak MJ trades the two, and the least overstress at both ff_cold and ss_cold came from attempt 6, which the cell keeps. Attempt 9 was a little lower but slows the gate discharge, which the top-plate switch needs fast for the gain error. The row misses at every corner and stands in signoff/pending. What remains to try is a drive for the gate of MC that never falls more than vdd below the boosted plate, at turn-on as well as turn-off.
+
+## Decision delay
+
+The comparators are clocked by p1b and must decide before p2 rises, when the decoder drives the reference selects. At ss, 1.98 V, -40 C (the ss_cold_hv crossing) the high supply shortened the gates' gap from p1 falling to p2 rising to 1.25 ns in path_residue, while the slowest decision (hi for +0.1 V) still took 1.52 ns. The StrongARM decides about as slowly at 1.98 V as at 1.62 V at that process and temperature, but the gates speed up with the supply, so path_decision read -0.28 ns there and only 0.06 ns at ff_cold.
+
+The phase 2 side of the non-overlap latch now waits for p1b_late, a copy of p1b through RD (res_high_po, 0.35 by 10 um, about 10 kOhm) into CD (a 5 um MIM square, about 60 fF) and two minimum inverters. Only the edge from p1 to p2 moves, so the p1 phase and the gap from p2 to p1 are unchanged. The delay is an RC because gate delay at ss, -40 C grows about 1.75 times from 1.98 to 1.62 V, and more gates would take that much more from the p2 window at ss_cold, where it is shortest. The RC adds 0.58 ns at ss_cold_hv and 0.89 ns at ss_cold, where the resistor and capacitor corners are both high.
+
+| attempt | change | path_decision at ss_cold_hv | phase_window at ss_cold | amplify_window at ss_cold | amplify_window at ff_cold |
+|---|---|---|---|---|---|
+| 0 | none | -0.276 ns | 46.83 ns | 46.93 ns | 48.56 ns |
+| 1 | RD and CD on the phase 2 side of the latch | +0.296 ns | 45.94 ns | 46.03 ns | 48.14 ns |
+
+Attempt 1 is kept. The figures come from `signoff sim benches/crossings.toml path_residue --corner ss_cold_hv`, `signoff sim benches/crossings.toml phasegen_timing --corner ss_cold` and `signoff sim signoff/jasra.toml stage_function --corner ss_cold --schematic` (and `--corner ff_cold`), and function_codes stays at 0 at both corners. The nine corners below come from `signoff run benches/crossings.toml -j 1 --only spec`, stopped after path_residue, and the figures before it from `signoff sim` of each bench at each corner. Phase_nonoverlap is set by the edge from p2 to p1 and did not change.
+
+| corner | path_decision before | path_decision after | phase_window before | phase_window after | phase_nonoverlap after |
+|---|---|---|---|---|---|
+| tt | 0.409 ns | 0.998 ns | 47.87 ns | 47.27 ns | 0.676 ns |
+| ss_hot | 0.754 ns | 1.680 ns | 46.99 ns | 46.08 ns | 0.941 ns |
+| ss_cold | 0.430 ns | 1.310 ns | 46.83 ns | 45.94 ns | 1.133 ns |
+| ff_cold | 0.055 ns | 0.467 ns | 48.52 ns | 48.09 ns | 0.460 ns |
+| ss_hot_rlow | 0.880 ns | 1.448 ns | 46.98 ns | 46.39 ns | 0.942 ns |
+| ss_cold_hv | -0.276 ns | 0.296 ns | 48.14 ns | 47.56 ns | 0.589 ns |
+| ff_hot_rlow | 0.722 ns | 1.229 ns | 47.64 ns | 47.13 ns | 0.733 ns |
+| ff_hot_rhigh | 0.768 ns | 1.570 ns | 47.64 ns | 46.83 ns | 0.733 ns |
+| tt_hot | 0.768 ns | 1.449 ns | 47.35 ns | 46.66 ns | 0.828 ns |
+
