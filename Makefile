@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout plots sizing stage test check signoff pending run-times crossings schematic-corners yield200 clean
+.PHONY: all netlists schematics layout extracted plots sizing stage test check signoff pending run-times crossings schematic-corners yield200 clean
 
 all: netlists stage
 
@@ -29,7 +29,8 @@ schematics:
 
 # drawn cells, written as GDS by their Magic scripts in layout/
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(wildcard layout/*.tcl))
+DRAWN := ota cmfb
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 layout: $(LAYOUTS)
 
 # Magic runs in the build folder, so its scratch files stay out of the worktree. It exits 0 after a
@@ -41,6 +42,12 @@ build/gds/%.gds: layout/%.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout/$*.tcl wrote no GDS"; tail -20 build/gds/$*.log; exit 1; }
 
+# Magic's extraction has one device per finger, 1252 in the OTA, which made each stage run four to five
+# times slower; the simulated netlist merges parallel fingers into the schematic's multi-finger devices
+extracted: netlists layout
+	signoff extract signoff/jasra_core.toml $(DRAWN) -D merged= --out build/signoff/extract
+	for cell in $(DRAWN); do tclsh layout/merge_fingers.tcl build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; done
+
 # doc/layout-*.png, committed
 plots: layout
 	klayout -zz -r layout/plot.py
@@ -49,14 +56,14 @@ plots: layout
 sizing:
 	tclsh sizing/sizing.tcl
 
-stage: netlists layout
+stage: netlists layout extracted
 	signoff sim $(CONFIG) stage_function --corner tt
 
 test: netlists
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; each must end open or passed
-signoff: netlists layout
+signoff: netlists layout extracted
 	@for config in $(CONFIGS); do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

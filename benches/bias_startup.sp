@@ -22,7 +22,9 @@ xphase vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb phasegen
 rsourcep vcm vinp 500
 rsourcen vcm vinn 500
 xbias vdd 0 vbn vbp vcn vcp vbcm bias
-xota vdd 0 xn xp outp outn cmc vbn vbp vcn vcp ota
+* The OTA is drawn and simulated extracted, one device per finger, so its current is read at its supply pin.
+vsenseota vdd otavdd dc 0
+xota otavdd 0 xn xp outp outn cmc vbn vbp vcn vcp ota
 xcmfb vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
 xmdac vdd 0 vinp vinn vrefp vrefn vcm vcmi xp xn outp outn p1 p1b p1e p1eb p2 p2b
 + 0 vdd 0 vdd p2 p2b mdac
@@ -45,12 +47,11 @@ set wr_vecnames
 option numdgt=8
 
 * Bias currents are judged as means over each clock period, since switch charge on vbcm gives edge spikes.
-save v(outp) v(outn) v(p2) v(vdd)
+save v(outp) v(outn) v(p2e) v(vdd)
 + @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm9.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm13.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xm16.msky130_fd_pr__nfet_01v8[id] @m.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
-+ @m.xota.xm3.msky130_fd_pr__nfet_01v8[id] @m.xota.xm4.msky130_fd_pr__pfet_01v8[id]
-+ @m.xota.xm10.msky130_fd_pr__nfet_01v8[id]
++ i(vsenseota)
 tran 1n 8u
 
 let core = @m.xbias.xm3.msky130_fd_pr__nfet_01v8[id]
@@ -59,13 +60,12 @@ let vbp_branch = @m.xbias.xm10.msky130_fd_pr__nfet_01v8[id]
 let vcp_branch = @m.xbias.xm13.msky130_fd_pr__nfet_01v8[id]
 let vcn_branch = @m.xbias.xm16.msky130_fd_pr__nfet_01v8[id]
 let vbcm_branch = @m.xbias.xm21.msky130_fd_pr__nfet_01v8[id]
-let tail = @m.xota.xm3.msky130_fd_pr__nfet_01v8[id]
-let source = @m.xota.xm4.msky130_fd_pr__pfet_01v8[id]
-let sink = @m.xota.xm10.msky130_fd_pr__nfet_01v8[id]
+let ota_supply = i(vsenseota)
 let out_cm = (v(outp) + v(outn)) / 2
-let phase2 = v(p2) gt (0.5 * v(vdd))
+* The output CM is judged while p2e is high, up to the moment the next stage samples it.
+let phase2 = v(p2e) gt (0.5 * v(vdd))
 echo "ramp_end = $&ramp_end" > ramp.txt
-wrdata currents.txt core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink out_cm phase2
+wrdata currents.txt core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch ota_supply out_cm phase2
 .endc
 
 .end

@@ -97,11 +97,13 @@ proc slow_cm_case {name} {
     file copy -force [file join $::cases good ramp.txt] $folder
     set input [open [file join $::cases good currents.txt]]
     set output [open [file join $folder currents.txt] w]
-    puts $output [gets $input]
+    set header [gets $input]
+    puts $output $header
+    set column [lsearch -exact [regexp -all -inline {\S+} $header] out_cm]
     while {[gets $input line] >= 0} {
         set fields [regexp -all -inline {\S+} $line]
         set periods [expr {max(0.0, floor(([lindex $fields 0] - 1e-6) / 100e-9))}]
-        lset fields 10 [format %.6e [expr {0.75 - 0.3 * 0.75 ** $periods}]]
+        lset fields $column [format %.6e [expr {0.75 - 0.3 * 0.75 ** $periods}]]
         puts $output [join $fields " "]
     }
     close $input

@@ -7,7 +7,7 @@ namespace eval bias_startup {
     variable vcm 0.75
     variable cm_band 0.010     ;# V, output CM against vcm at the end of each amplify phase
     variable period 100e-9     ;# s, clock period
-    variable currents {core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch tail source sink}
+    variable currents {core vbn_branch vbp_branch vcp_branch vcn_branch vbcm_branch ota_supply}
 }
 
 # Mean over each whole period, trapezoidal on the simulator's own time points; returns {ends means}

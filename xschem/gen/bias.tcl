@@ -65,9 +65,11 @@ device pfet M8 {24 2 6} vbn pc vdd vdd "three core currents"
 device nfet M9 [replica M3 30] vbn vbn vss vss "M3 density at 30 uA"
 
 # VBP
-device nfet M10 $unit vbp nb vss vss "copy of the core current"
-device pfet M11 [replica M4 10] pm vbp vdd vdd "M4 density at 10 uA"
-device pfet M12 [replica M6 10] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
+# The M4 and M5 gates on vbp are about 60 pF, and at one core current the OTA started 2.5 us after the
+# core at tt, so this branch runs at four core currents
+device nfet M10 {16 2 4} vbp nb vss vss "four core currents"
+device pfet M11 [replica M4 40] pm vbp vdd vdd "M4 density at 40 uA"
+device pfet M12 [replica M6 40] vbp vcp pm pm "M6 density, sets the M11 drain like M4"
 
 # VCP
 # The M6 and M7 gates couple the folding nodes onto vcp while the pair slews, and the output CM
