@@ -146,3 +146,7 @@ A noise summary of the noise deck (ngspice `.noise` with a summary point, ff_col
 ## Bias lines after the longer tail
 
 The tail and fixed sink at L = 2 um put about 18 pF of gate on vbn, and the NMOS cascodes about 12 pF on vcn. The vbn and vcn branches now run at three core currents (M8 and M15 as 24 um mirrors, R3 as three strips), which costs 40 uA at tt. bias_startup itself cannot judge this yet: the CMFB no longer resets the outputs and the bench has no mdac, so the outputs sit near 0 V until about 4 us at ss_cold and the OTA currents with them (startup_us 5.4 and out_cm_error_mv 52). At the commit before this work the same bench gave startup_us 2.2 and out_cm_error_mv 582 at ss_cold.
+
+## OTA started 2.5 us after the bias core
+
+With the R9 start-up bench (the stage from empty capacitors on phasegen), bias_startup read 7 us at tt, ff_cold and ss_cold on the schematic (`make schematic-corners` at commit 9ff8be0). The core was up 1 us after the supply ramp, but the OTA's supply current crept up until 3.5 us and the vbcm replica, which hangs on vbp, followed at 3.75 us. The M4 and M5 gates on vbp are 2 x 3840 um^2, about 60 pF, and the vbp branch ran at one core current (10 uA), so the line took about 3 us to slew. The branch now runs at four core currents (M10 four units, M11 and M12 replicas at 40 uA), for 54 uW at tt. bias_startup then read 1.1 us at tt and 1.8 us at ss_cold (`signoff sim signoff/jasra.toml bias_startup --corner C --schematic`).

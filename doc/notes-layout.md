@@ -55,3 +55,16 @@ The extracted OTA has 769 transistors, one for each finger and dummy, against 13
 ### The CMFB's cmc drop missed its metal4 bar
 
 With the sense caps at the schematic's 18 um square (the first layout drew 10 um), the caps moved right and the metal4 bar that joins their top plates began right of the via stack that brings cmc up from the switch row. DRC found a lone metal4 square under the minimum area and LVS an unconnected cmc. The bar now starts at whichever of the two lies further left.
+
+### Stage runs four to five times slower on the extracted OTA
+
+Magic writes one transistor per finger, 1252 in the OTA against 13 in the schematic, and the stage benches on that netlist ran four to five times longer than on the schematic (stage_settle at tt took 3 min 29 s against 43 s). The 40-sample yield rows at two corners put the whole sign-off run past 90 minutes. `make extracted` now takes Magic's netlist from `signoff extract` and merges the fingers that share model, length, finger width, gate, bulk and the same pair of drain and source nets into one device with nf fingers, as the schematic draws them. Drain and source areas and perimeters are summed with swapped fingers turned round, and every wiring capacitor is kept. signoff checks the merged netlist against the schematic, and it is what both configurations simulate (`extracted` in the cells' entries).
+
+| stage_settle at tt | per-finger netlist | merged netlist |
+|---|---|---|
+| settle_ns | 24.67 | 24.58 |
+| gain_error_pct | 0.0498 | 0.0482 |
+| out_cm_error_mv | 1.25 | 1.25 |
+| wall time, one thread | 3 min 29 s | 43 s |
+
+The per-finger figures come from `signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0` before the change (commit a31120c), the merged ones from the same command after it (commit 9fba2dd, which also runs the vbp line at four core currents). Every figure is extracted. A per-finger netlist draws mismatch for each finger, and the merged device draws it once for its whole area, which has the same spread.

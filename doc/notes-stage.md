@@ -29,3 +29,11 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 - **Output CM under mismatch.** In the same samples out_cm_error_mv reaches 19.5 mV at tt (10 of 40 over 10 mV) and 22.9 mV at ss_hot (8 of 40), where the nominal runs read 0.4 and 3.3 mV. The row settle_cm_mismatch holds every sample to 10 mV.
 
 These figures come from `signoff sim signoff/jasra.toml stage_settle --corner tt,ss_hot -j 2`, 40 samples at each corner (schematic), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
+
+## Start-up CM read across the p2e edge
+
+bias_startup judged the output common mode at the last sample with p2 high. p2e falls ahead of p2, and the next stage's top plates open on that edge and kick the outputs by about 10 mV, so the gated samples read 0.739 V at tt while the CM before the edge was 0.7485 V, and cm_us never entered its 10 mV band. The bench now gates on p2e, the moment the next stage samples, which the row's name promises.
+
+## OTA currents unreadable in the extracted OTA
+
+bias_startup read the tail, source and sink currents from the OTA's named devices (xota.xm3 and the like). The extracted OTA has no such devices, so the bench now reads the OTA's whole supply current through a 0 V source in its vdd pin, which settles with the slowest of its branches.
