@@ -25,10 +25,12 @@ The four switches stand in one row, each with the kit's own guard ring, and two 
 
 ## Results
 
+The cells as drawn at commit f566290 (`signoff run signoff/jasra_core.toml`), DRC clean in Magic and KLayout and matched by LVS. Wiring is the extracted capacitance between nets, 6083 fF in the OTA and 108 fF in the CMFB.
+
 | cell | width (um) | height (um) | area (um^2) |
 |---|---|---|---|
-| ota | 203.1 | 181.7 | 36909 |
-| cmfb | 28.9 | 23.6 | 683 |
+| ota | 203.1 | 279.0 | 56673 |
+| cmfb | 44.9 | 31.6 | 1420 |
 
 ## Failures
 
@@ -50,7 +52,7 @@ The first OTA layout had its bus on the right, so the inp and inn lines ran side
 
 ### ota_ac stopped at the time limit on the extracted OTA
 
-The extracted OTA has 769 transistors, one for each finger and dummy, against 13 in the schematic. ota_ac sweeps the input over 2001 DC points, and on the extracted netlist nearly every point needs dynamic gmin stepping (1659 times at ss_hot, against 726 on the schematic), so one corner takes 29 to 31 minutes on one thread. In the first whole run of signoff/jasra_core.toml, tt, ss_cold and ff_cold were stopped at signoff's 30-minute limit. A sweep of 321 points in 25 uV steps fared little better: raising the iteration limit to 400 cut the gmin fallbacks to four in a plain ngspice run, but under signoff's HSPICE compatibility mode (ngbehavior=hsa) nearly every point still fell back, and one corner ran over 10 minutes. The sweep now covers only the chord: after the operating point and the AC run, the deck takes the input that nulls the output from the gain at 1 Hz and sweeps 41 points over twice the chord's input range around it, so each step moves the output by about 50 mV. ota_ac on the extracted OTA then took 2 min 54 s at tt (`signoff sim signoff/jasra.toml ota_ac --corner tt`), with chord gain 75.0 dB against 75.4 dB at DC, and the configuration needs no longer time limit.
+The extracted OTA of the first size set had 769 transistors, one for each finger and dummy, against 13 in the schematic. ota_ac sweeps the input over 2001 DC points, and on the extracted netlist nearly every point needs dynamic gmin stepping (1659 times at ss_hot, against 726 on the schematic), so one corner takes 29 to 31 minutes on one thread. In the first whole run of signoff/jasra_core.toml, tt, ss_cold and ff_cold were stopped at signoff's 30-minute limit. A sweep of 321 points in 25 uV steps fared little better: raising the iteration limit to 400 cut the gmin fallbacks to four in a plain ngspice run, but under signoff's HSPICE compatibility mode (ngbehavior=hsa) nearly every point still fell back, and one corner ran over 10 minutes. The sweep now covers only the chord: after the operating point and the AC run, the deck takes the input that nulls the output from the gain at 1 Hz and sweeps 41 points over twice the chord's input range around it, so each step moves the output by about 50 mV. ota_ac on the extracted OTA then took 2 min 54 s at tt (`signoff sim signoff/jasra.toml ota_ac --corner tt`), with chord gain 75.0 dB against 75.4 dB at DC, and the configuration needs no longer time limit.
 
 ### The CMFB's cmc drop missed its metal4 bar
 
