@@ -19,85 +19,117 @@ The OTA is sized with the all-region charge-sheet relation q^2 + 2q = I_DS/I0 fi
 
 ## Results
 
-Every figure below is schematic: the cells are simulated from their xschem netlists with junction areas and estimated wire loads, and no layout is drawn yet. They come from the whole sign-off run `signoff run signoff/jasra.toml -j 6`, made on the circuits of the commit that added this table, which CI repeats with the same fixed seeds. The four corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high) and ff_cold (1.98 V, -40 C, R and C low).
+The stage benches simulate the drawn OTA and CMFB from their extracted netlists and every other block from its xschem netlist. `make extracted` takes Magic's extraction (capacitance only) and merges parallel fingers into the schematic's multi-finger devices (doc/notes-layout.md). Each cell below gives the schematic figure, then the extracted one. The extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290, and the CI run of commit 5ef88f1 repeated every figure with the same fixed seeds. The schematic figures come from `make schematic-corners` at the same commit (doc/runs/schematic-corners.txt). signoff labels every figure of this configuration, which is of kind models, as schematic, in its table and in its values.csv; the netlists of each run (cells.spice) hold the extracted OTA and CMFB.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| settle (ns) | at most 45 | 21.2 | 22.7 | 31.5 | 17.4 | met on the schematic, the extracted requirement is pending |
-| settle_stretch (ns) | at most 35 | 21.2 | 22.7 | 31.5 | 17.4 | met on the schematic (stretch) |
-| settle_yield, 40 mismatch samples at 1.62 V and 125 C | at least 0.95 | 1.0 | 1.0 | | | met, 40 of 40 at tt and at ss_hot |
-| function_tt, residue error (mV) | at most 5 | 0.24 | | | | met |
-| function, residue error (mV) | at most 5 | 0.24 | 0.32 | 0.27 | 0.24 | met |
-| dc_gain (dB) | at least 68 | 72.6 | 70.5 | 70.9 | 72.8 | met |
-| gain_error (%) | at most 0.1 | 0.062 | 0.088 | 0.071 | 0.060 | met |
-| phase_margin (deg) | at least 60 | 79.3 | 86.6 | 78.5 | 74.0 | met on the schematic, the extracted requirement is pending |
-| cm_phase_margin (deg) | at least 45 | 87.7 | 91.0 | 87.7 | 85.8 | met |
-| noise at 125 C (V^2, estimate) | at most 7.9e-8 | 1.19e-7 | 9.77e-8 | 9.77e-8 | 1.42e-7 | missed, pending |
-| bias_startup (us) | at most 5 | 1.4 | 1.4 | 2.2 | 1.3 | met |
-| comparator_offset, mean and 3 sigma of 30 samples (mV) | within +/-125 | -29.6 to +9.7 | | | | met |
-| power (mW) | at most 2.7 | 1.28 | | | | met |
-| sizing_fit (%) | at most 10 | 5.71 | | | | met |
-| model_settle | within 10% | | | | | pending, the model is not built |
+The five corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V, -40 C, R and C low) and ss_hot_rlow (1.62 V, 125 C, R and C low). Noise is judged at 125 C at every corner, so ss_hot and ss_cold read the same there.
 
-The project adds rows of its own that guard the benches themselves.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | status |
+|---|---|---|---|---|---|---|---|
+| settle (ns) | at most 45 | 23.9 / 24.6 | 29.3 / 30.3 | 35.6 / 36.8 | 18.9 / 24.6 | 18.8 / 15.7 | met |
+| settle_stretch (ns) | at most 35 | 23.9 / 24.6 | 29.3 / 30.3 | 35.6 / 36.8 | 18.9 / 24.6 | 18.8 / 15.7 | missed at ss_cold (stretch, gates nothing) |
+| function, residue error (mV) | at most 5 | 0.18 / 0.19 | 0.25 / 0.25 | 0.22 / 0.22 | 0.18 / 0.18 | 0.33 / 0.34 | met; function_tt is the tt column |
+| dc_gain (dB) | at least 68 | 75.7 / 75.7 | 73.7 / 73.7 | 73.3 / 73.3 | 76.1 / 76.1 | 72.8 / 72.8 | met |
+| gain_error (%) | at most 0.1 | 0.047 / 0.048 | 0.065 / 0.067 | 0.056 / 0.057 | 0.045 / 0.046 | 0.090 / 0.093 | met |
+| phase_margin (deg) | at least 60 | 72.1 / 68.8 | 78.7 / 74.8 | 72.0 / 69.2 | 67.4 / 64.6 | 77.3 / 73.1 | met |
+| cm_phase_margin (deg) | at least 45 | 83.3 / 84.0 | 86.6 / 86.7 | 83.8 / 84.7 | 81.2 / 82.3 | 88.9 / 88.4 | met |
+| noise at 125 C (V^2, estimate) | at most 7.9e-8 | 6.09e-8 / 6.08e-8 | 5.01e-8 / 5.03e-8 | 5.01e-8 / 5.03e-8 | 7.34e-8 / 7.29e-8 | 6.26e-8 / 6.31e-8 | met |
+| bias_startup (us) | at most 5 | 1.1 / 1.1 | 0.9 / 0.9 | 1.8 / 1.8 | 1.1 / 1.2 | 0.6 / 0.7 | met |
+| power (mW) | at most 2.7 | 2.30 / 2.31 | | | | | met |
+| model_settle (%) | at most 10 | | | | | | pending, the model is not built |
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| settle_step, amplifier excursion (V) | at least 1.0 | 1.09 | 1.05 | 1.15 | 1.12 |
-| settle_cm, output CM error (mV) | at most 10 | 0.42 | 3.19 | 4.25 | 4.77 |
-| function_cm, output CM error (mV) | at most 10 | 0.30 | 4.14 | 4.98 | 4.47 |
-| function_codes, wrong codes 65 mV from each threshold | 0 | 0 | 0 | 0 | 0 |
-| amplify_window, p2 rising to p2e falling (ns) | at least 45 | 48.0 | 47.2 | 47.1 | 48.6 |
-| startup_cm, output CM error after power-up (mV) | at most 10 | 0.10 | 4.39 | 5.44 | 5.02 |
+The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 5ef88f1). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
 
-The noise row is the one figure of this stage that misses. The amplify-phase term alone is close to the whole budget with a noise factor near 3.8, so the next design pass must raise the capacitors, lower the current-source gm, or both. Everything not met or not built stands in signoff/pending with its reason, and CI prints that list.
+Mismatch rows, from the same runs (extracted, fixed seeds, at 1.62 V and 125 C):
+
+| row | limit | tt | ss_hot | status |
+|---|---|---|---|---|
+| settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 27.5 ns at tt and 33.4 ns at ss_hot |
+| gain_error_spread, sigma of 40 samples (%) | reported | 0.0032 (mean 0.081) | 0.0043 (mean 0.069) | stretch |
+| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 10.02 (1 over) | 12.73 (1 over) | missed, pending |
+| comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
+
+The project adds rows of its own that guard the benches and the switches.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | status |
+|---|---|---|---|---|---|---|---|
+| settle_step, amplifier excursion (V) | at least 1.0 | 1.07 / 1.04 | 0.96 / 0.95 | 1.10 / 1.07 | 1.12 / 1.08 | 0.75 / 0.75 | missed at ss_hot and ss_hot_rlow, pending |
+| settle_cm, output CM error (mV) | at most 10 | 1.37 / 1.25 | 1.80 / 1.77 | 6.12 / 6.13 | 0.43 / 0.72 | 6.29 / 6.90 | met |
+| function_cm, output CM error (mV) | at most 10 | 1.59 / 1.39 | 2.08 / 1.95 | 6.73 / 6.61 | 0.11 / 0.24 | 4.93 / 5.41 | met |
+| function_codes, wrong codes 65 mV from each threshold | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
+| amplify_window, p2 rising to p2e falling (ns) | at least 45 | 47.3 / 47.3 | 46.2 / 46.1 | 46.0 / 46.0 | 48.1 / 48.1 | 46.5 / 46.5 | met |
+| startup_cm, output CM error after power-up (mV) | at most 10 | 1.47 / 1.31 | 2.02 / 1.89 | 5.12 / 5.00 | 0.04 / 0.24 | 4.67 / 4.97 | met |
+| bootswitch_overstress (mV over the supply) | at most 50 | 148 / 151 | 119 / 126 | 150 / 151 | 161 / 156 | 121 / 124 | missed, pending |
+
+The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic). That record was made at commit 9ff8be0, before the vbp branch of the bias cell moved to four core currents, a change that enters only bootswitch_stress among its benches. Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 166.6 mV at ss, 1.98 V, -40 C. The record ends in SIGNOFF FAIL because that row was not yet on the pending list at that commit.
+
+Three rows stay open, each in signoff/pending with its figures:
+
+- settle_step shows that the settling bench moves the amplifier by less than 1 V at the two hot slow corners. The next stage's top-plate switch spreads the preset's kick over one to two nanoseconds, and the fast OTA answers it before it is whole. The settling figures there are therefore optimistic, and the guard needs another stimulus.
+- settle_cm_mismatch is missed by one sample of 40 at each corner.
+- bootswitch_overstress is missed by 70 to 110 mV after nine attempts (doc/notes-switched-cap.md). MC of the reference switches sees the boosted plate against its low gate as the cell turns on.
+
+## Layout
+
+The OTA and the CMFB are drawn by one Magic script each (layout/ota.tcl, layout/cmfb.tcl), placing the kit's own devices with magic::gencell. The input pair is common-centroid (ABBA over two rows) with dummies and a guard ring, and the PMOS sources, the NMOS cascodes and the sinks are interdigitated pairs with dummies. The CMFB's sense capacitors are equal 18 um MIM units in one orientation. Both cells are DRC clean in Magic and KLayout and match their schematics in LVS (`signoff run signoff/jasra_core.toml`).
+
+| cell | size (um) | area (um^2) | wiring (fF) |
+|---|---|---|---|
+| ota | 203.1 x 279.0 | 56673 | 6083 |
+| cmfb | 44.9 x 31.6 | 1420 | 108 |
+
+![OTA layout](doc/layout-ota.png) ![CMFB layout](doc/layout-cmfb.png)
 
 ## Planted faults
 
 | patch in tests/faults | slip | caught by |
 |---|---|---|
-| decode_selects_swapped | selp and seln swapped in the decoder | function_tt (residue error 1000 mV at tt) |
-| bias_startup_gate_on_nb | the start-up device's gate on nb instead of st, so it never kicks the core | bias_startup (10.9 us, the whole run after the ramp, at tt) |
+| decode_selects_swapped | selp and seln swapped in the decoder | function_tt in signoff/jasra.toml |
+| bias_startup_gate_on_nb | the start-up device's gate on nb instead of st, so it never kicks the core | bias_startup in signoff/jasra.toml |
+| ota_pair_source_uncontacted | the input pair's source strips get no via to the tail strap | lvs in signoff/jasra_core.toml |
 
-Each patch is applied by `signoff run` to a copy of the project, which is rebuilt with `make schematics netlists`. The figures in the table come from `signoff sim signoff/jasra.toml stage_function --corner tt` and `signoff sim signoff/jasra.toml bias_startup --corner tt` on a patched copy (schematic).
+Each patch is applied by `signoff run` to a copy of the project, which is rebuilt and run again. The fault that must move a figure of the model comes with the model.
 
 ## CI time
 
-The whole of `.ci/run` took about 7 minutes on 8 cores on a clean clone, with the sign-off run's spec group at 379 s and its faults at 28 s. The times below are from the CI log (`make run-times`, wall seconds of each run with one ngspice thread, all cores busy), against the plan's budget.
+The whole of `.ci/run` took 38 minutes on 8 cores on a clean clone with an empty HOME (commit 5ef88f1), against the aim of 30. The sign-off run of signoff/jasra.toml took 1363 s in its spec group and 750 s in its faults, and signoff/jasra_core.toml about 2 minutes. A low-priority yield run shared the machine. The times below are wall seconds of each run with one ngspice thread, from `make run-times` at the end of that CI run.
 
-| bench | runs | plan, one run | CI, one run | CI, all runs |
-|---|---|---|---|---|
-| stage_settle | 4 + 80 samples | 40 s | 25.9 s | 2173 s |
-| stage_function | 4 | 90 s | 27.6 s | 110 s |
-| ota_ac | 4 | 10 s | 50.3 s | 201 s |
-| loop | 4 | 10 s | 11.7 s | 47 s |
-| noise | 4 | 10 s | 14.7 s | 59 s |
-| bias_startup | 4 | 20 s | 7.5 s | 30 s |
-| comparator_offset | 30 samples | 15 s | 12.2 s | 367 s |
-| sizing_fit | 1 | 60 s | 1.4 s | 1 s |
-| model_agreement | 4 | 120 s | not built | |
-| faults | 2 | 15 min in all | | 28 s |
+| bench | runs | one run (s) | all runs (s) |
+|---|---|---|---|
+| stage_settle | 5 + 80 samples | 71.4 | 6068 |
+| stage_function | 5 | 75.7 | 379 |
+| ota_ac | 5 | 39.8 | 199 |
+| loop | 5 | 59.9 | 299 |
+| noise | 5 | 82.2 | 411 |
+| bias_startup | 5 | 384.1 | 1920 |
+| bootswitch_stress | 5 | 73.6 | 368 |
+| comparator_offset | 30 samples | 11.7 | 351 |
+| sizing_fit | 1 | 2.2 | 2 |
 
-The benches take about 50 CPU minutes in all, half the plan's 100. ota_ac runs five times its budget, because its chord gain comes from a DC sweep of the input over plus and minus 4 mV in 4 uV steps, 2001 operating points.
+bias_startup is the longest run, 8 us of the whole stage from a supply ramp, and its planted fault runs it again at every corner.
 
 ## Use
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells and runs the whole stage at the typical corner (`signoff sim ... stage_function --corner tt`) |
-| `make check` | what CI runs: the project's tests, the pending list, then `signoff run signoff/jasra.toml` |
-| `make block-checks` | the block decks of benches/checks at the four corners and the two crossings, outside CI |
+| `make` | netlists the xschem cells, draws the OTA and CMFB, and runs the whole stage at the typical corner (`signoff sim signoff/jasra.toml stage_function --corner tt`) |
+| `make check` | what CI runs: the project's tests, the pending list, then `signoff run` on signoff/jasra.toml and signoff/jasra_core.toml |
+| `make layout` | writes build/gds/ota.gds and build/gds/cmfb.gds from the Magic scripts in layout/ |
+| `make plots` | the layout plots doc/layout-ota.png and doc/layout-cmfb.png |
+| `make crossings` | the block benches at the five corners and four crossings, outside CI (doc/runs/crossings.txt) |
+| `make schematic-corners` | the stage benches on the schematic at the five corners, outside CI (doc/runs/schematic-corners.txt) |
+| `make yield200` | 200 mismatch samples of the settling bench at 1.62 V and 125 C on the schematic, outside CI (doc/runs/yield200.txt) |
 | `make run-times` | the wall time of every bench run in the last whole sign-off run, which CI prints at its end |
-| `make yield200` | 200 mismatch samples of the settling bench at 1.62 V and 125 C, kept in doc/runs even when they fail |
 | `make sizing` | refits the kit devices and writes sizing/ota_sizes.txt |
 | `make schematics` | types out the generated schematics from xschem/gen |
 
-The project needs the sign-off command `signoff`, ngspice, xschem, Tcl with tcllib and the sky130A PDK under PDK_ROOT. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
+The project needs the sign-off command `signoff`, ngspice, xschem, Magic, KLayout, netgen, Tcl with tcllib and the sky130A PDK under PDK_ROOT. `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending, which CI prints.
 
-## Departures from the nominal plan
+## Departures from the plan
 
-- Cs = Cf = 0.7 pF instead of the nominal 0.55 pF, because the noise row at 125 C must hold at the low-capacitance corner (0.62 pF there) with the amplifier's real noise factor.
-- The switches of the flip-around network are NMOS devices with bootstrapped gates rather than transmission gates. At ss, 1.62 V and -40 C the two thresholds add to about 1.76 V, and a transmission gate measured 62 kOhm near 0.9 V (doc/notes-switched-cap.md).
+- Cs = Cf = 1.3 pF (25.3 um square MIM) instead of the nominal 0.55 pF. The noise row allows 7.9e-8 V^2 at 125 C, where kT is 5.5e-21 J. The sampled charge alone gives 2kT(Cs + Cf + Cp)/Cf^2, which with 0.55 pF caps and the input pair's Cp near 0.25 pF is 4.9e-8 V^2 and leaves 3e-8 for the amplify phase. The first stage, with 0.7 pF caps, measured 6.0e-8 to 9.3e-8 V^2 in the amplify phase alone (schematic). At 1.3 pF, with Cp at 0.47 pF, the sampled term is 1.7e-8 to 2.3e-8 and the amplify term 3.3e-8 to 5.0e-8 V^2 over the corners (noise, extracted, commit f566290). The OTA's currents and widths were scaled by 1.86 to keep the settling time, and power at tt is 2.31 mW.
+- The switches are NMOS devices with bootstrapped gates (the bootswitch cell, 22 in the mdac) rather than transmission gates. At ss, 1.62 V and -40 C the two thresholds add to about 1.76 V, and a transmission gate measured 62 kOhm near mid-rail (doc/notes-switched-cap.md).
+- The phase generator holds p2 back behind p1 through an RC delay, so the comparators decide before p2 rises at ss, 1.98 V, -40 C. It costs 0.9 ns of the amplify window at ss_cold.
+- The stage benches simulate the drawn cells with their parallel fingers merged, which signoff checks against the schematic. Magic's own netlist has one device per finger and ran four to five times slower with the same figures within 0.1 ns and 0.002% (doc/notes-layout.md).
 
 ## Layout of the project
 
@@ -105,8 +137,9 @@ The project needs the sign-off command `signoff`, ngspice, xschem, Tcl with tcll
 |---|---|
 | xschem/ | leaf cells; xschem/gen holds the scripts that type out the generated ones |
 | spice/ | the stage (jasra) and the sub-converter (subadc), hand-written |
-| benches/ | ngspice decks of the sign-off benches, their Tcl measurements in benches/post, block checks in benches/checks |
+| layout/ | the Magic scripts of the OTA and the CMFB, the finger merger of their extracted netlists, the plot script |
+| benches/ | ngspice decks of the sign-off benches, their Tcl measurements in benches/post, the block decks of the crossings run in benches/checks |
 | sizing/ | the charge-sheet fit and the OTA sizing script, with its emitted sizes |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design notes with their failures, sizing note |
+| doc/ | design review, design notes with their failures, sizing note, run records in doc/runs, layout plots |

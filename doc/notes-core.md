@@ -106,12 +106,12 @@ The ff, 1.98 V, 125 C and ff, 1.62 V, -40 C points of the earlier table were not
 |---|---|---|---|
 | dc_gain and chord gain at ss_hot | dc_gain_db 71.2 dB, chord_gain_db 70.2 dB (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ss_hot`) | M4, M8, M10 at L = 2 um, lower 2 ID/gm targets, R2 and R3 reset | closed |
 | output CM at ff, 1.98 V, 125 C | out_cm_err_mv 1.2 mV (schematic, `signoff sim signoff/jasra.toml ota_ac --corner ff_cold --at temp=125`), 2.1 mV in bias_startup at the same point | vbcm replica half tail drew from vbcm at 0.7 V | closed in ota_ac and bias_startup; loop at the same point gives out_cm_v 0.7511 V (`signoff sim signoff/jasra.toml loop --corner ff_cold --at temp=125`), noise not rerun |
-| loop at ss_cold | dm_pm_deg 5.6 deg | the mdac flip switch is bootstrapped, and its boosted gate has no DC definition, so the operating point leaves it at 1.39 V and nearly off | open, needs a switch whose on state is defined at DC or a bench that sets the boost charge |
-| noise at 125 C | out_noise_v2 9.8e-8 (ss_hot, ss_cold) to 1.42e-7 (ff_cold) V^2 against 7.9e-8 (schematic estimate, `signoff run signoff/jasra.toml -j 6`) | the amplify-phase term alone is 7.0e-8 to 1.1e-7 with a noise factor near 3.8, and the sampled term adds 2.9e-8 to 3.9e-8 (loop and noise notes) | open, in signoff/pending; needs larger caps, less current-source gm or both |
+| loop at ss_cold | dm_pm_deg 5.6 deg | the mdac flip switch is bootstrapped, and its boosted gate has no DC definition, so the operating point leaves it at 1.39 V and nearly off | closed, the loop and noise benches hold each boost capacitor at its clocked value; 69.2 deg extracted at commit f566290 (`signoff run signoff/jasra.toml`) |
+| noise at 125 C | out_noise_v2 9.8e-8 (ss_hot, ss_cold) to 1.42e-7 (ff_cold) V^2 against 7.9e-8 (schematic estimate, `signoff run signoff/jasra.toml -j 6`) | the amplify-phase term alone is 7.0e-8 to 1.1e-7 with a noise factor near 3.8, and the sampled term adds 2.9e-8 to 3.9e-8 (loop and noise notes) | closed by the second revision (1.3 pF caps, OTA scaled by 1.86): 5.0e-8 to 7.3e-8 V^2 extracted at commit f566290 |
 | vbp, vcn, vbcm settling after power-up | startup_us 3.3 at ss_cold against 5 (schematic, `signoff sim signoff/jasra.toml bias_startup --corner ss_cold`) | larger OTA gates on 6 uA bias branches | met, margin reduced |
 | stage output CM at ss_cold | out_cm_error_mv 136 in stage_function and 130 in stage_settle (schematic, `signoff sim signoff/jasra.toml stage_function --corner ss_cold`) | sense caps started 0.15 V off and refreshed slowly, vbcm replica 8.8 mV off, switch charge on vbcm | closed, 5.9 and 4.7 mV |
 | settling at ss_hot | settle_ns 53.4 against 45 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner ss_hot --samples 0`) | vcp kicked by the M6 and M7 gates during slewing, the folding nodes and the M4 current followed it and the output CM dipped 45 mV | closed, vcp branch at 40 uA with 5 pF to vdd, 22.7 ns |
-| gain error at tt, 1.62 V, 125 C | gain_error_pct 0.104 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`), 0.108 before the vcp change | not examined | open, outside the four signoff corners |
+| gain error at tt, 1.62 V, 125 C | gain_error_pct 0.104 (schematic, `signoff sim signoff/jasra.toml stage_settle --corner tt --at temp=125 --at vdd=1.62 --samples 0`), 0.108 before the vcp change | not examined then | closed, 0.081% mean over the 40 mismatch samples there, none over 0.1% (extracted, commit f566290) |
 
 # Second revision: 1.3 pF capacitors and the fifth corner
 

@@ -117,4 +117,4 @@ The hand formula is the larger sampled term at every corner, by 8 to 9%. The row
 
 | case | figure | cause | status |
 |---|---|---|---|
-| noise at 125 C | 9.1e-8 to 1.34e-7 V^2 against 7.9e-8 | amplify-phase term 6.0e-8 to 9.3e-8, mostly OTA channel noise | open, needs larger caps and OTA currents, best case ss at 9.1e-8 |
+| noise at 125 C | 9.1e-8 to 1.34e-7 V^2 against 7.9e-8 | amplify-phase term 6.0e-8 to 9.3e-8, mostly OTA channel noise | closed by the second revision: 5.0e-8 to 7.3e-8 V^2 extracted (sampled term 1.7e-8 to 2.3e-8, amplify term 3.3e-8 to 5.0e-8) at commit f566290 |

@@ -25,10 +25,10 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 
 ## Open
 
-- **Gain error at 1.62 V and 125 C.** Over the 40 mismatch samples of the yield row gain_error_pct averages 0.1045% at tt (28 of 40 over 0.1%) and 0.089% at ss_hot (2 of 40), with a sigma of 0.009% at both. The gain_error row holds the stage without mismatch at the five corners, and the spread is the reported row gain_error_spread. At ss_hot_rlow the stage without mismatch reads 0.149%, with dc_gain short there too.
-- **Output CM under mismatch.** In the same samples out_cm_error_mv reaches 19.5 mV at tt (10 of 40 over 10 mV) and 22.9 mV at ss_hot (8 of 40), where the nominal runs read 0.4 and 3.3 mV. The row settle_cm_mismatch holds every sample to 10 mV.
+- **Output CM under mismatch.** Over the 40 mismatch samples of the yield row at 1.62 V and 125 C, out_cm_error_mv reaches 10.02 mV at tt and 12.73 mV at ss_hot, one sample over 10 mV at each corner, where the nominal runs read 1.25 and 1.77 mV. The row settle_cm_mismatch holds every sample to 10 mV and stands pending. Before the second revision's vbcm replica and vbp branch the same samples read 19.5 mV at tt (10 of 40 over) and 22.9 mV at ss_hot (8 of 40).
+- **Gain error under mismatch.** In the same samples gain_error_pct averages 0.081% at tt and 0.069% at ss_hot, with a sigma of 0.0032% and 0.0043% (the reported row gain_error_spread), and no sample exceeds 0.1%.
 
-These figures come from `signoff sim signoff/jasra.toml stage_settle --corner tt,ss_hot -j 2`, 40 samples at each corner (schematic), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
+These figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290 (extracted OTA and CMFB), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
 
 ## Start-up CM read across the p2e edge
 
