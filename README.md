@@ -60,7 +60,7 @@ The project adds rows of its own that guard the benches and the switches.
 | startup_cm, output CM error after power-up (mV) | at most 10 | 1.47 / 1.31 | 2.02 / 1.89 | 5.12 / 5.00 | 0.04 / 0.24 | 4.67 / 4.97 | met |
 | bootswitch_overstress (mV over the supply) | at most 50 | 148 / 151 | 119 / 126 | 150 / 151 | 161 / 156 | 121 / 124 | missed, pending |
 
-The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic). That record was made at commit 9ff8be0, before the vbp branch of the bias cell moved to four core currents, a change that enters only bootswitch_stress among its benches. Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 166.6 mV at ss, 1.98 V, -40 C. The record ends in SIGNOFF FAIL because that row was not yet on the pending list at that commit.
+The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic, commit deb6519). Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 169.1 mV at ss, 1.98 V, -40 C, and stands pending, so the record ends in SIGNOFF OPEN.
 
 Three rows stay open, each in signoff/pending with its figures:
 

@@ -37,3 +37,14 @@ bias_startup judged the output common mode at the last sample with p2 high. p2e 
 ## OTA currents unreadable in the extracted OTA
 
 bias_startup read the tail, source and sink currents from the OTA's named devices (xota.xm3 and the like). The extracted OTA has no such devices, so the bench now reads the OTA's whole supply current through a 0 V source in its vdd pin, which settles with the slowest of its branches.
+
+## Settling step under 1 V at the hot slow corners
+
+settle_step holds the amplifier's own excursion in the measured steps to at least 1 V, so that the settle row sees a whole 1 V step. The stage resets its outputs in phase 1, so a residue alone moves them by at most 0.5 V. The bench therefore presets the next stage's capacitors beyond full scale, opposite to the coming residue, and their charge kicks the outputs as phase 2 begins. The kick reaches the outputs through the next stage's own top-plate switch, which spreads it over one to two nanoseconds, and the faster the OTA, the more of it the OTA answers before it is whole.
+
+| attempt | stimulus | tt (V) | ss_hot (V) | ss_hot_rlow (V) | run |
+|---|---|---|---|---|---|
+| 1 | preset 1.1 V differential | 0.95 | | | stage_settle, schematic, before the real next-stage load (bench comment) |
+| 2 | preset 1.4 V differential, the largest the load's reference switches allow | 1.04 | 0.947 | 0.750 | `signoff run signoff/jasra.toml` at commit f566290, extracted |
+
+The row stays pending. The settling figures at ss_hot and ss_hot_rlow come from a step smaller than 1 V and are optimistic there. A stimulus that does not pass through the next stage's switch, such as a preset on the stage's own outputs released by its reset switch, is the next thing to try.
