@@ -203,3 +203,12 @@ covers it.
        samples is a reported figure, and the output common mode under the same samples has
        a row of its own. Both reuse the settle_yield runs.
      - rows gain_error_spread and settle_cm_mismatch, and the pending list
+   * - R14
+     - ``make yield200`` had never been run.
+     - low
+     - It runs 200 samples of the settling bench at tt and ss_hot, 1.62 V and 125 C, on the
+       schematic, and keeps its report in doc/runs/yield200.txt, failures too. At commit
+       f566290 all 400 samples settle (slowest 27.8 ns at tt and 31.1 ns at ss_hot), the gain
+       error's sigma is 0.0030% and 0.0038%, and the output common mode exceeds 10 mV in 7
+       samples at each corner, 19.3 mV at worst (the pending row settle_cm_mismatch).
+     - doc/runs/yield200.txt

@@ -48,6 +48,8 @@ Mismatch rows, from the same runs (extracted, fixed seeds, at 1.62 V and 125 C):
 | settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 10.02 (1 over) | 12.73 (1 over) | missed, pending |
 | comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
 
+`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit f566290 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 27.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0038%. The output common mode exceeds 10 mV in 7 samples at each corner, 19.3 mV at worst.
+
 The project adds rows of its own that guard the benches and the switches.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | status |
