@@ -22,7 +22,8 @@ xphase vdd 0 clock p1 p1b p1e p1eb p2 p2b p2e p2eb phasegen
 rsourcep vcm vinp 500
 rsourcen vcm vinn 500
 xbias vdd 0 vbn vbp vcn vcp vbcm bias
-* The OTA is drawn and simulated extracted, one device per finger, so its current is read at its supply pin.
+* The OTA is simulated from its extracted netlist, whose devices carry no schematic names, so its current is
+* read at its supply pin.
 vsenseota vdd otavdd dc 0
 xota otavdd 0 xn xp outp outn cmc vbn vbp vcn vcp ota
 xcmfb vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb

@@ -2,7 +2,7 @@
 
 namespace eval merge {}
 
-# Returns {key line} for a MOSFET, where the key names the fingers that can share one device
+# Returns {key name params} for a MOSFET, where the key names the fingers that can share one device
 proc merge::parse {line} {
     set fields [regexp -all -inline {\S+} $line]
     if {[llength $fields] < 6} {
@@ -11,7 +11,7 @@ proc merge::parse {line} {
     lassign $fields name drain gate source body model
     set params {}
     foreach field [lrange $fields 6 end] {
-        if {![regexp {^([a-z]+)=([-0-9.eE+]+[a-z]*)$} $field -> key value]} {
+        if {![regexp {^([a-z]+)=(\S+)$} $field -> key value]} {
             error "unreadable parameter $field in: $line"
         }
         dict set params $key [merge::number $value]
@@ -25,12 +25,9 @@ proc merge::parse {line} {
     # drain and source in a fixed order, so swapped fingers land together
     if {[string compare $drain $source] > 0} {
         lassign [list $source $drain] drain source
-        lassign [list [dict get $params as] [dict get $params ad]] ad as
-        lassign [list [dict get $params ps] [dict get $params pd]] pd ps
-        dict set params ad $ad
-        dict set params as $as
-        dict set params pd $pd
-        dict set params ps $ps
+        dict with params {
+            lassign [list $as $ad $ps $pd] ad as pd ps
+        }
     }
     set key [list $model $drain $gate $source $body [dict get $params w] [dict get $params l]]
     return [list $key $name $params]
@@ -93,7 +90,7 @@ proc merge::netlist {text} {
     return [join $output \n]\n
 }
 
-proc merge::file {input output} {
+proc merge::rewrite {input output} {
     set channel [open $input]
     set text [read $channel]
     close $channel
@@ -108,7 +105,7 @@ if {[info script] eq $::argv0} {
         puts stderr "usage: tclsh layout/merge_fingers.tcl EXTRACTED MERGED"
         exit 1
     }
-    if {[catch {merge::file {*}$argv} message]} {
+    if {[catch {merge::rewrite {*}$argv} message]} {
         puts stderr "merge_fingers: $message"
         exit 1
     }

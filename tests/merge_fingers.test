@@ -69,7 +69,7 @@ test merge-9 {a netlist without a MOSFET fails} -body {
 } -returnCodes error -match glob -result {*no MOSFET*}
 
 test merge-10 {a missing file fails} -body {
-    merge::file [file join [temporaryDirectory] no_such.spice] [file join [temporaryDirectory] out.spice]
+    merge::rewrite [file join [temporaryDirectory] no_such.spice] [file join [temporaryDirectory] out.spice]
 } -returnCodes error -match glob -result {*no such file*}
 
 cleanupTests
