@@ -88,22 +88,24 @@ run-times:
 	           printf "%-18s %3d runs %8.0f s in all %6.1f s a run\n", bench, count, total, total / count }'; \
 	done
 
+# A run record: the command's report in doc/runs/NAME.txt with signoff's table appended, kept even when
+# the run fails; $(1) is the record's name, $(2) the command, $(3) its folder under build/signoff
+define record
+	@mkdir -p doc/runs
+	$(2) > doc/runs/$(1).txt 2>&1; status=$$?; \
+	  { echo; cat build/signoff/$(3)/spec/table.md; } >> doc/runs/$(1).txt 2>&1; \
+	  cat doc/runs/$(1).txt; exit $$status
+endef
+
 # block decks at the locked corners and the crossings, outside CI; the report is kept even when it fails
 crossings: netlists
-	@mkdir -p doc/runs
-	signoff run benches/crossings.toml -j 2 > doc/runs/crossings.txt 2>&1; status=$$?; \
-	  { echo; cat build/signoff/crossings/spec/table.md; } >> doc/runs/crossings.txt 2>&1; \
-	  cat doc/runs/crossings.txt; exit $$status
+	$(call record,crossings,signoff run benches/crossings.toml -j 2,crossings)
 
 # the stage benches on the schematic at the five corners, without mismatch, for the datasheet's schematic
 # column; outside CI, and the report is kept even when it fails
 STAGE_BENCHES := stage_settle stage_function ota_ac loop noise bias_startup bootswitch_stress
 schematic-corners: netlists
-	@mkdir -p doc/runs
-	signoff sim $(CONFIG) $(STAGE_BENCHES) --schematic --samples 0 -j 8 --out build/signoff/schematic \
-	  > doc/runs/schematic-corners.txt 2>&1; status=$$?; \
-	  { echo; cat build/signoff/schematic/spec/table.md; } >> doc/runs/schematic-corners.txt 2>&1; \
-	  cat doc/runs/schematic-corners.txt; exit $$status
+	$(call record,schematic-corners,signoff sim $(CONFIG) $(STAGE_BENCHES) --schematic --samples 0 -j 8 --out build/signoff/schematic,schematic)
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C) on the schematic, outside CI; the result is kept
 # even when it fails
