@@ -7,10 +7,8 @@
 * Phase 1 is the clock's high half (50 ns); phase 2 is stretched to 90 ns so the residue is final.
 .param tsample=50n tamplify=90n tperiod={tsample+tamplify}
 .param level_cm=0.75 level_cmi=0.95 half_ref=0.25
-* Next-stage caps are preset beyond full scale, opposite to the coming residue, so the output travels over 1 V.
-* The kick reaches the output through the next stage's top-plate switch, which spreads it over about a
-* nanosecond, so the preset is 1.4 V differential (1.1 V gave a 0.95 V step at tt).
-.param preset=0.7
+* Next-stage caps are preset opposite to the coming residue, so the output travels over 1 V.
+.param preset=0.55
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -39,7 +37,7 @@ xstage vdd 0 clk vinp vinn vrefp vrefn vcm vcmi voutp voutn dhi dlo p1 p1b p1e p
 * top-plate switch. In our phase 1 an ideal switch holds them at vcmi in place of its amplifier, and its
 * caps are driven through its own switches to the preset, as its decoder would. The preset sign picks
 * selp or seln, because only the vrefp side of its reference switches is bootstrapped.
-xload vdd 0 voutp voutn lrefp lrefn vcm vcmi loadxp loadxn loutp loutn p2 p2b p2e p2eb p1 p1b
+xload vdd 0 voutp voutn lrefp lrefn vcm vcmi loadxp loadxn loutp loutn lp1 lp1b lp1e lp1eb p1 p1b
 + lselp lselpb lseln lselnb 0 vdd mdac
 sholdp loadxp vcmi p1 0 nextamp
 sholdn loadxn vcmi p1 0 nextamp
@@ -55,6 +53,23 @@ bloutp loutp_source 0 v = {level_cm} + {preset} * v(sign)
 bloutn loutn_source 0 v = {level_cm} - {preset} * v(sign)
 rloutp loutp_source loutp 2k
 rloutn loutn_source loutn 2k
+
+* LOAD SAMPLING PHASES
+* The load starts sampling as our p1 falls, in the gap before our p2, and stops with our p2e and p2
+* as its own phases would. Its preset charge then lands on our open outputs before our feedback cap
+* closes the loop, so the amplifier moves the whole step at every corner. Tied to our p2, the kick
+* came through the load's switches over 1 to 2 ns, and a fast amplifier answered half of it.
+.func high(x, supply) {0.5 * (1 + tanh((x - 0.5 * supply) / 0.05))}
+.func either(a, b) {1 - (1 - a) * (1 - b)}
+bgap gap 0 v = high(v(p1b), v(vdd)) * (1 - high(v(clk), v(vdd)))
+blp1 lp1_source 0 v = v(vdd) * either(high(v(p2), v(vdd)), v(gap))
+blp1e lp1e_source 0 v = v(vdd) * either(high(v(p2e), v(vdd)), v(gap))
+blp1b lp1b_source 0 v = v(vdd) - v(lp1_source)
+blp1eb lp1eb_source 0 v = v(vdd) - v(lp1e_source)
+rlp1 lp1_source lp1 100
+rlp1b lp1b_source lp1b 100
+rlp1e lp1e_source lp1e 100
+rlp1eb lp1eb_source lp1eb 100
 
 * CMFB START
 * The sense caps start at their settled charge, cmc at vbcm with the outputs at vcm. The operating point

@@ -82,8 +82,9 @@ configuration are named by their row name.
        the output about 0.27 V from vcm, so the amplifier moves about 0.77 V and a 0.8 V bar
        hides about 3 ns of slewing at ss_cold.
      - high
-     - The next-stage caps are preset to 1.1 V differential of the opposite sign, and a row
-       holds step_v to at least 1.0 V.
+     - The next-stage caps are preset to 1.1 V differential of the opposite sign and reach
+       the outputs in the non-overlap gap before phase 2, and a row holds step_v to at least
+       1.0 V.
      - row settle_step at every corner
    * - R2
      - The gain error read from the ±0.5 V pair cannot see a Cs/Cf ratio error, since
@@ -173,8 +174,8 @@ covers it.
      - medium
      - Every bench loads the OTA with the next stage's mdac on swapped phases, its summing
        nodes reaching vcmi through its own switch. In its amplify phase an ideal switch stands
-       in for its amplifier. The settling preset grew from 1.1 to 1.4 V differential to keep
-       a 1 V step, and ota_ac sweeps in 25 µV steps.
+       in for its amplifier. In stage_settle the load samples from the fall of p1, so its
+       preset lands before the loop closes (see R1), and ota_ac sweeps in 25 µV steps.
      - rows settle_step and dc_gain in both configurations
    * - R11
      - The settling tests used first-order steps only, so they could not tell the first

@@ -40,11 +40,15 @@ bias_startup read the tail, source and sink currents from the OTA's named device
 
 ## Settling step under 1 V at the hot slow corners
 
-settle_step holds the amplifier's own excursion in the measured steps to at least 1 V, so that the settle row sees a whole 1 V step. The stage resets its outputs in phase 1, so a residue alone moves them by at most 0.5 V. The bench therefore presets the next stage's capacitors beyond full scale, opposite to the coming residue, and their charge kicks the outputs as phase 2 begins. The kick reaches the outputs through the next stage's own top-plate switch, which spreads it over one to two nanoseconds, and the faster the OTA, the more of it the OTA answers before it is whole.
+settle_step holds the amplifier's own excursion in the measured steps to at least 1 V, so that the settle row sees a whole 1 V step. The stage resets its outputs in phase 1, so a residue alone moves them by at most 0.5 V. The bench therefore presets the next stage's capacitors opposite to the coming residue, and their charge kicks the outputs as phase 2 begins. While the load sampled on our p2, the kick came through its switches over one to two nanoseconds, and the faster the OTA, the more of it the OTA answered before it was whole.
 
-| attempt | stimulus | tt (V) | ss_hot (V) | ss_hot_rlow (V) | run |
-|---|---|---|---|---|---|
-| 1 | preset 1.1 V differential | 0.95 | | | stage_settle, schematic, before the real next-stage load (bench comment) |
-| 2 | preset 1.4 V differential, the largest the load's reference switches allow | 1.04 | 0.947 | 0.750 | `signoff run signoff/jasra.toml` at commit f566290, extracted |
+The load's sampling phases are now made in the bench from our own phases. They rise when p1 falls, in the 2.6 ns gap before p2 (ss_hot_rlow), and fall with p2e and p2 as before. The preset then lands on the open outputs, which reach -0.76 V differential before the feedback cap closes the loop at ss_hot_rlow. The OTA moves the whole step, the excursion depends little on its speed, and the preset could come back down to 1.1 V differential.
 
-The row stays pending. The settling figures at ss_hot and ss_hot_rlow come from a step smaller than 1 V and are optimistic there. A stimulus that does not pass through the next stage's switch, such as a preset on the stage's own outputs released by its reset switch, is the next thing to try.
+| attempt | stimulus | tt (V) | ss_hot (V) | ss_cold (V) | ff_cold (V) | ss_hot_rlow (V) | run |
+|---|---|---|---|---|---|---|---|
+| 1 | preset 1.1 V differential, load on our p2 | 0.95 | | | | | stage_settle, schematic, before the real next-stage load (bench comment) |
+| 2 | preset 1.4 V differential, the largest the load's reference switches allow, load on our p2 | 1.04 | 0.947 | 1.07 | 1.08 | 0.750 | `signoff run signoff/jasra.toml` at commit f566290, extracted |
+| 3 | preset 1.4 V differential, load sampling from the fall of p1 | 1.36 | 1.34 | 1.40 | 1.36 | 1.26 | `signoff sim signoff/jasra.toml stage_settle --corner C --samples 0` on commit cf3e534 with the new bench, extracted |
+| 4 | preset 1.1 V differential, load sampling from the fall of p1 | 1.19 | 1.18 | 1.21 | 1.18 | 1.12 | the same command, extracted (1.23, 1.21, 1.25, 1.23 and 1.16 V on the schematic with `--schematic`) |
+
+The bench keeps attempt 4, and the row is met at every corner. The settling figures at the hot slow corners were optimistic before. With the whole step, settle_ns reads 26.2, 29.7, 33.8, 23.3 and 19.0 ns at tt, ss_hot, ss_cold, ff_cold and ss_hot_rlow (extracted), against 24.6, 30.3, 36.8, 24.6 and 15.7 ns with attempt 2. On the schematic it reads 22.1, 23.0, 32.8, 19.9 and 17.2 ns. ss_cold now meets the 35 ns stretch row because the OTA no longer fights a kick that arrives after the loop has closed.
