@@ -210,5 +210,6 @@ covers it.
        schematic, and keeps its report in doc/runs/yield200.txt, failures too. At commit
        f566290 all 400 samples settle (slowest 27.8 ns at tt and 31.1 ns at ss_hot), the gain
        error's sigma is 0.0030% and 0.0038%, and the output common mode exceeds 10 mV in 7
-       samples at each corner, 19.3 mV at worst (the pending row settle_cm_mismatch).
+       samples at each corner, 19.3 mV at worst (the row settle_cm_mismatch, met since the
+       vbcm replica took two twelfths of a branch).
      - doc/runs/yield200.txt

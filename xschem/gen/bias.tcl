@@ -27,6 +27,11 @@ proc share {name fingers} {
     return [list [sch::number [expr {$width / $count * $fingers}]] [sch::number $length] $fingers]
 }
 
+# Finger count of the replica's share of an OTA device split in the given number of parts
+proc whole {name parts} {
+    return [expr {[lindex [dict get $::sizes $name] 2] * $::shares / $parts}]
+}
+
 proc device {type name size drain gate source body note} {
     lassign $size width length count
     sch::fet $type $name [expr {420 * $::column}] [expr {260 * $::row}] $width $length $count $drain $gate $source $body $note
@@ -81,23 +86,26 @@ device pfet M14 [replica M6 40] vcp vcp cpt cpt "M6 density at 40 uA, R2 sets th
 device pfet M15 {24 2 6} vcn pc vdd vdd "three core currents"
 device nfet M16 [replica M8 30] vcn vcn cnr vss "M8 density, R3 sets the M10 drain"
 
-# VBCM REPLICA OF ONE OUTPUT BRANCH
-# The replica copies one share of an output branch with whole fingers of the OTA's own devices. The kit's
+# VBCM REPLICA OF AN OUTPUT BRANCH
+# The replica copies a share of an output branch with whole fingers of the OTA's own devices. The kit's
 # models give a device of other finger width or few fingers up to 4% more or less current per width, and
 # a replica off by that put vbcm 8.8 mV off at ss_cold, which the stage's output CM doubles.
+# The replica's mismatch sets most of the output CM spread, because the current errors of M17, M19 and
+# M22 reach vbcm through the small gm of M21. It takes two twelfths of a branch for that reason.
 set parts $sizing::replica_share
+set shares 2
 foreach {name count} [list M4 $parts M3 [expr {2 * $parts}] M10 $parts M12 $parts] {
     if {[lindex [dict get $sizes $name] 2] % $count} {
         error "$name needs a multiple of $count fingers for the vbcm replica"
     }
 }
-set branch [expr {[dict get $design M4] / $parts}]
-device pfet M17 [share M4 [expr {[lindex [dict get $sizes M4] 2] / $parts}]] rf vbp vdd vdd "M4 at one share"
+set branch [expr {[dict get $design M4] * $shares / $parts}]
+device pfet M17 [share M4 [whole M4 $parts]] rf vbp vdd vdd "M4 at the replica share"
 device pfet M18 [cascode M6 $branch] vbcm vcp rf rf "near M6 density at the M17 current"
-device nfet M19 [share M3 [expr {[lindex [dict get $sizes M3] 2] / (2 * $parts)}]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
+device nfet M19 [share M3 [whole M3 [expr {2 * $parts}]]] rs vbn vss vss "input current of the share, drain on rs near the tail voltage"
 device nfet M20 [cascode M8 $branch] vbcm vcn rs vss "near M8 density at the M17 current"
-device nfet M21 [share M12 [expr {[lindex [dict get $sizes M12] 2] / $parts}]] rs vbcm vss vss "M12 share, its gate is vbcm"
-device nfet M22 [share M10 [expr {[lindex [dict get $sizes M10] 2] / $parts}]] rs vbn vss vss "M10 share"
+device nfet M21 [share M12 [whole M12 $parts]] rs vbcm vss vss "M12 share, its gate is vbcm"
+device nfet M22 [share M10 [whole M10 $parts]] rs vbn vss vss "M10 share"
 
 # RESISTORS
 sch::rpoly R1 0 1400 1 26 nr vss vss "core resistor, 10 uA at tt"

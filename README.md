@@ -34,7 +34,7 @@ The five corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_
 | cm_phase_margin (deg) | at least 45 | 83.3 / 84.0 | 86.6 / 86.7 | 83.8 / 84.7 | 81.2 / 82.3 | 88.9 / 88.4 | met |
 | noise at 125 C (V^2, estimate) | at most 7.9e-8 | 6.09e-8 / 6.08e-8 | 5.01e-8 / 5.03e-8 | 5.01e-8 / 5.03e-8 | 7.34e-8 / 7.29e-8 | 6.26e-8 / 6.31e-8 | met |
 | bias_startup (us) | at most 5 | 1.1 / 1.1 | 0.9 / 0.9 | 1.8 / 1.8 | 1.1 / 1.2 | 0.6 / 0.7 | met |
-| power (mW) | at most 2.7 | 2.30 / 2.31 | | | | | met |
+| power (mW) | at most 2.7 | 2.38 / 2.38 | | | | | met, with the replica at two twelfths |
 | model_settle (%) | at most 10 | | | | | | pending, the model is not built |
 
 The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 5ef88f1). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
@@ -45,10 +45,12 @@ Mismatch rows, from the same runs (extracted, fixed seeds, at 1.62 V and 125 C):
 |---|---|---|---|---|
 | settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 27.5 ns at tt and 33.4 ns at ss_hot |
 | gain_error_spread, sigma of 40 samples (%) | reported | 0.0032 (mean 0.081) | 0.0043 (mean 0.069) | stretch |
-| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 10.02 (1 over) | 12.73 (1 over) | missed, pending |
+| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.53 | 8.80 | met, with the replica at two twelfths |
 | comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
 
-`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit f566290 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 27.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0038%. The output common mode exceeds 10 mV in 7 samples at each corner, 19.3 mV at worst.
+The settle_cm_mismatch figures come from `signoff sim signoff/jasra.toml stage_settle --corner C -j 3` with the vbcm replica at two twelfths of a branch (extracted). The replica's mismatch set nearly all of the spread, and the trace is in the stage notes.
+
+`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit f566290, before the replica change (doc/runs/yield200.txt). All 400 samples settle, the slowest in 27.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0038%. The output common mode exceeds 10 mV in 7 samples at each corner, 19.3 mV at worst.
 
 The project adds rows of its own that guard the benches and the switches.
 
@@ -64,10 +66,9 @@ The project adds rows of its own that guard the benches and the switches.
 
 The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic, commit deb6519). Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 169.1 mV at ss, 1.98 V, -40 C, and stands pending, so the record ends in SIGNOFF OPEN.
 
-Three rows stay open, each in signoff/pending with its figures:
+Two rows stay open, each in signoff/pending with its figures:
 
 - settle_step shows that the settling bench moves the amplifier by less than 1 V at the two hot slow corners. The next stage's top-plate switch spreads the preset's kick over one to two nanoseconds, and the fast OTA answers it before it is whole. The settling figures there are therefore optimistic, and the guard needs another stimulus.
-- settle_cm_mismatch is missed by one sample of 40 at each corner.
 - bootswitch_overstress is missed by 70 to 110 mV after nine attempts (doc/notes-switched-cap.md). MC of the reference switches sees the boosted plate against its low gate as the cell turns on.
 
 ## Layout
@@ -128,7 +129,7 @@ The project needs the sign-off command `signoff`, ngspice, xschem, Magic, KLayou
 
 ## Departures from the plan
 
-- Cs = Cf = 1.3 pF (25.3 um square MIM) instead of the nominal 0.55 pF. The noise row allows 7.9e-8 V^2 at 125 C, where kT is 5.5e-21 J. The sampled charge alone gives 2kT(Cs + Cf + Cp)/Cf^2, which with 0.55 pF caps and the input pair's Cp near 0.25 pF is 4.9e-8 V^2 and leaves 3e-8 for the amplify phase. The first stage, with 0.7 pF caps, measured 6.0e-8 to 9.3e-8 V^2 in the amplify phase alone (schematic). At 1.3 pF, with Cp at 0.47 pF, the sampled term is 1.7e-8 to 2.3e-8 and the amplify term 3.3e-8 to 5.0e-8 V^2 over the corners (noise, extracted, commit f566290). The OTA's currents and widths were scaled by 1.86 to keep the settling time, and power at tt is 2.31 mW.
+- Cs = Cf = 1.3 pF (25.3 um square MIM) instead of the nominal 0.55 pF. The noise row allows 7.9e-8 V^2 at 125 C, where kT is 5.5e-21 J. The sampled charge alone gives 2kT(Cs + Cf + Cp)/Cf^2, which with 0.55 pF caps and the input pair's Cp near 0.25 pF is 4.9e-8 V^2 and leaves 3e-8 for the amplify phase. The first stage, with 0.7 pF caps, measured 6.0e-8 to 9.3e-8 V^2 in the amplify phase alone (schematic). At 1.3 pF, with Cp at 0.47 pF, the sampled term is 1.7e-8 to 2.3e-8 and the amplify term 3.3e-8 to 5.0e-8 V^2 over the corners (noise, extracted, commit f566290). The OTA's currents and widths were scaled by 1.86 to keep the settling time. Power at tt was then 2.31 mW, and it is 2.38 mW with the larger vbcm replica.
 - The switches are NMOS devices with bootstrapped gates (the bootswitch cell, 22 in the mdac) rather than transmission gates. At ss, 1.62 V and -40 C the two thresholds add to about 1.76 V, and a transmission gate measured 62 kOhm near mid-rail (doc/notes-switched-cap.md).
 - The phase generator holds p2 back behind p1 through an RC delay, so the comparators decide before p2 rises at ss, 1.98 V, -40 C. It costs 0.9 ns of the amplify window at ss_cold.
 - The stage benches simulate the drawn cells with their parallel fingers merged, which signoff checks against the schematic. Magic's own netlist has one device per finger and ran four to five times slower with the same figures within 0.1 ns and 0.002% (doc/notes-layout.md).

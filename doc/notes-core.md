@@ -135,6 +135,8 @@ With M12 at 36 or 48 fingers and the sense caps at 330 fF, function_cm reached 1
 
 The replica now takes exactly one twelfth of an output branch in whole fingers of the OTA devices, so the sizing script rounds the sources to multiples of 12 fingers and the tail to 24, and the fixed sink to a multiple of 12. The tail and its copies are at L = 2 um, and the sense caps are 660 fF (18 um square). cmc now sits 2.4 mV off at ss_cold and 2.1 mV at ss_hot_rlow, and function_cm is 7.1 mV at worst.
 
+Under mismatch the one-twelfth replica set nearly all of the output CM spread (3.7 mV rms over the 40 samples at tt, 1.62 V and 125 C), and it now takes two twelfths of a branch. The trace and the attempts are in the stage notes.
+
 ## Noise from the switch size
 
 The first bootswitch cell carried one 16 um switch, and out_noise_v2 at ff_cold (125 C) rose from 6.85e-8 to 8.38e-8 V^2 with the same OTA. The amplify term is read across the next stage's capacitors through its sampling switch, so a lower Ron there widens the band of the OTA's noise that reaches them. The cell now carries one 8 um switch. The sampling and top-plate switches are one cell each, and the reset, flip and reference switches two in parallel, which keeps their Ron in the loop.

@@ -25,10 +25,10 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 
 ## Open
 
-- **Output CM under mismatch.** Over the 40 mismatch samples of the yield row at 1.62 V and 125 C, out_cm_error_mv reaches 10.02 mV at tt and 12.73 mV at ss_hot, one sample over 10 mV at each corner, where the nominal runs read 1.25 and 1.77 mV. The row settle_cm_mismatch holds every sample to 10 mV and stands pending. Before the second revision's vbcm replica and vbp branch the same samples read 19.5 mV at tt (10 of 40 over) and 22.9 mV at ss_hot (8 of 40).
+- **Output CM under mismatch.** Over the 40 mismatch samples of the yield row at 1.62 V and 125 C, out_cm_error_mv reached 10.02 mV at tt and 12.73 mV at ss_hot, one sample over 10 mV at each corner, where the nominal runs read 1.25 and 1.77 mV. Before the second revision's vbcm replica and vbp branch the same samples read 19.5 mV at tt (10 of 40 over) and 22.9 mV at ss_hot (8 of 40). The vbcm replica set most of the spread, and it now takes two twelfths of a branch, which meets the row settle_cm_mismatch at both corners (Output CM spread from the vbcm replica, below).
 - **Gain error under mismatch.** In the same samples gain_error_pct averages 0.081% at tt and 0.069% at ss_hot, with a sigma of 0.0032% and 0.0043% (the reported row gain_error_spread), and no sample exceeds 0.1%.
 
-These figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290 (extracted OTA and CMFB), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
+Unless the section below says otherwise, these figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290 (extracted OTA and CMFB), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
 
 ## Start-up CM read across the p2e edge
 
@@ -48,3 +48,54 @@ settle_step holds the amplifier's own excursion in the measured steps to at leas
 | 2 | preset 1.4 V differential, the largest the load's reference switches allow | 1.04 | 0.947 | 0.750 | `signoff run signoff/jasra.toml` at commit f566290, extracted |
 
 The row stays pending. The settling figures at ss_hot and ss_hot_rlow come from a step smaller than 1 V and are optimistic there. A stimulus that does not pass through the next stage's switch, such as a preset on the stage's own outputs released by its reset switch, is the next thing to try.
+
+## Output CM spread from the vbcm replica
+
+The CMFB resets cmc to vbcm in phase 1, and in phase 2 cmc follows the output CM by about 0.5, so the output CM lands about twice the difference between vbcm and the cmc that the OTA needs away from vcm. In every sample the error held the same sign and size over the four measured conversions, so it is a static offset of that difference. Sample 26 was the worst at tt and at ss_hot (10.02 and 12.73 mV, both negative).
+
+We reran sample 26 in plain ngspice on copies of its run folder, with the kit's nfet_01v8 and pfet_01v8 copied under other names and their mismatch term multiplied by zero, and every device outside the chosen group switched to the copies. Each instance still draws in the same order, so the kept devices carry the sample's own threshold shifts, and the copy with every device kept gave the sample's figures to the last digit. The table gives the output CM error of the second conversion, which sets the figure, at tt, 1.62 V and 125 C (extracted OTA and CMFB).
+
+| devices with mismatch | output CM error (mV) | shift (mV) |
+|---|---|---|
+| every device (the sample) | -10.02 | -11.18 |
+| none, capacitors only | +1.16 | |
+| the replica, M17 to M22 | -7.57 | -8.73 |
+| M17 alone | -1.74 | -2.90 |
+| M21 alone | -1.61 | -2.77 |
+| M22 alone | -0.64 | -1.80 |
+| M19 alone | -0.12 | -1.28 |
+| M18 or M20 alone | +1.13, +1.16 | -0.03, 0.00 |
+| the OTA | -0.34 | -1.50 |
+| the bias without the replica | +0.44 | -0.72 |
+| the CMFB, or mdac, comparators, decoder and phase generator | +1.15 | -0.01 |
+
+The shifts add up within 0.3 mV. At ss_hot the same sample gives -1.75 mV with no transistor mismatch, a shift of -8.5 mV from the replica and -1.5 mV from the OTA. The replica's devices are a twelfth of the OTA's, and a current error in M17, M19 or M22 reaches vbcm through the gm of M21, which carries only what is left of the M17 current (10.7 of 50 uA, 135 uS). The kit's mismatch is a threshold shift of 3.36 mV um (nfet) or 5.86 mV um (pfet) over the square root of the gate area. Scaled by the sigma of each threshold, the sample's sensitivities give these contributions:
+
+| device | copies | W/L (um) | sigma of Vth (mV) | Vth shift in sample 26 (mV) | output CM per Vth (mV/mV) | sigma of output CM (mV) |
+|---|---|---|---|---|---|---|
+| M17 | source M4 | 160/2 | 0.33 | +0.37 | -7.8 | 2.5 |
+| M21 | CMFB sink M12 | 8/1 | 1.26 | +1.36 | -2.0 | 2.6 |
+| M19 | tail M3, half | 48/2 | 0.34 | +0.25 | -5.0 | 1.7 |
+| M22 | fixed sink M10 | 32/2 | 0.42 | +0.54 | -3.3 | 1.4 |
+
+Together they give 4.2 mV rms. The 40 samples spread by 3.7 mV rms at tt and 3.6 mV at ss_hot, and the 14 of 400 samples over 10 mV in `make yield200` fit about 4.3 mV. The small M21 makes about a third of the replica's variance and the current errors of the larger devices the rest. A larger replica costs current, because the density of every device must stay that of the OTA device it copies. We kept the sense caps and the CMFB sink as they are, since larger caps load the outputs and the sink is drawn.
+
+| attempt | change | tt worst (mV) | tt sigma (mV) | ss_hot worst (mV) | ss_hot sigma (mV) | power at tt (mW) |
+|---|---|---|---|---|---|---|
+| 0 | replica at one twelfth of a branch, 45 uA at tt | 10.02 (1 over) | 3.67 | 12.73 (1 over) | 3.59 | 2.31 |
+| 1 | replica at two twelfths (M17 40, M18 29, M19 12, M20 22, M21 8, M22 8 fingers) | 7.53 | 2.56 | 8.80 | 2.47 | 2.38 |
+| 2 | replica at three twelfths | 6.37 | 2.12 | 7.59 | 2.03 | 2.46 |
+
+The worst figures come from `signoff sim signoff/jasra.toml stage_settle --corner C -j 3` (C tt and ss_hot, extracted OTA and CMFB), and the sigma is that of the signed output CM error of the second conversion over the 40 samples, read from the same runs' waveforms. Power comes from `signoff sim signoff/jasra.toml stage_function --corner tt -j 1` (extracted), and for attempt 0 from the whole sign-off run at commit f566290. Sample 26 stays the worst at ss_hot, and at tt sample 12 takes over at two twelfths. The spread falls as the square root of the replica current, which shows that the replica set nearly all of it.
+
+The replica runs at two twelfths. It meets the row at both corners and costs 45 uA at tt. Three twelfths would leave 1.2 mV more margin for 0.08 mW more. Nominal figures after the change (`signoff sim signoff/jasra.toml stage_settle --corner C --samples 0 -j 1`, extracted):
+
+| corner | settle_ns | step_v | gain_error_pct | out_cm_error_mv | out_cm_error_mv before |
+|---|---|---|---|---|---|
+| tt | 24.58 | 1.041 | 0.048 | 1.18 | 1.25 |
+| ss_hot | 30.25 | 0.947 | 0.067 | 0.85 | 1.77 |
+| ss_cold | 36.84 | 1.070 | 0.057 | 4.18 | 6.13 |
+| ff_cold | 24.60 | 1.082 | 0.046 | 0.69 | 0.72 |
+| ss_hot_rlow | 15.75 | 0.750 | 0.093 | 7.33 | 6.90 |
+
+The before column is the same command on the one-twelfth replica (ff_cold from the whole sign-off run at commit f566290). That replica gave 36.83 ns at ss_cold and 15.75 ns at ss_hot_rlow, so settling moves by 0.01 ns at most. The output CM improves at four corners and rises by 0.43 mV at ss_hot_rlow, which was not traced. At tt and ss_cold, bias_startup still reads 1.1 and 1.8 us, dc_gain_db in ota_ac 75.7 and 73.3 dB, and the loop bench 68.8 and 69.2 degrees differential and 84.0 and 84.8 degrees common-mode phase margin (`signoff sim signoff/jasra.toml BENCH --corner C -j 1`, extracted). Power at tt is 2.38 mW on the schematic and extracted (stage_function). Noise was not rerun, because the replica only sets the DC level of cmc.

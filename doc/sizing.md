@@ -114,7 +114,7 @@ The chord gain moves one output over vcm +/- 0.25 V, recomputes gds6 and gds8 at
 ## Sizing rules
 
 - Every device but the input pair and the sinks is sized for 2 ID/gm at ss_hot_rlow: 0.153 V for the tail M3, 0.22 V for M4 and M5, 0.20 V for M6 and M7 and 0.16 V for M8 and M9. These are below the headroom lines (2 Vdsat + 50 mV at most 0.5 V for NMOS and 0.62 V for PMOS) with room to spare, because the gain at ss_hot_rlow needed the margin above each device's knee rather than the headroom itself.
-- Finger widths are fixed (8 um, 7 um on the input pair and 2 um on the CMFB sink) and only counts change, so the layout follows by count. The bias cell copies one twelfth of an output branch for vbcm in whole fingers of the OTA devices, so the source count is a multiple of 12, the tail's a multiple of 24 and the fixed sink's a multiple of 12, the nearest to 186 uA at tt. The CMFB sink gets as many fingers as the fixed sink.
+- Finger widths are fixed (8 um, 7 um on the input pair and 2 um on the CMFB sink) and only counts change, so the layout follows by count. The bias cell copies whole twelfths of an output branch (two at present) for vbcm in whole fingers of the OTA devices, so the source count is a multiple of 12, the tail's a multiple of 24 and the fixed sink's a multiple of 12, the nearest to 186 uA at tt. The CMFB sink gets as many fingers as the fixed sink.
 - L is 0.5 um on the input pair, 1 um on the PMOS cascodes and the CMFB sink, and 2 um on the tail, the fixed sink, the PMOS sources and the NMOS cascodes.
 - The input pair is scanned from 8 um up to 140 um (20 fingers) in 5% steps, in multiples of four fingers for the common-centroid layout. A pair is dropped when the tail is less than 50 mV above the 2 ID/gm of M3 at any corner. Among pairs that keep 65 degrees at ff_cold, we take the widest whose settling time (the worse of ss_hot and ss_cold) is within 0.3 ns of the best. The upper bound is the stage's: the pair's gate is most of Cp, and stage_settle gave gain_error_pct at ss_hot_rlow of 0.090% at 20 fingers against 0.097% at 24 (schematic).
 
