@@ -19,36 +19,36 @@ The OTA is sized with the all-region charge-sheet relation q^2 + 2q = I_DS/I0 fi
 
 ## Results
 
-The stage benches simulate the drawn OTA and CMFB from their extracted netlists and every other block from its xschem netlist. `make extracted` takes Magic's extraction (capacitance only) and merges parallel fingers into the schematic's multi-finger devices (doc/notes-layout.md). Each cell below gives the schematic figure, then the extracted one. The extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290, and the CI run of commit 5ef88f1 repeated every figure with the same fixed seeds. The schematic figures come from `make schematic-corners` at the same commit (doc/runs/schematic-corners.txt). signoff labels every figure of this configuration, which is of kind models, as schematic, in its table and in its values.csv; the netlists of each run (cells.spice) hold the extracted OTA and CMFB.
+The stage benches simulate the drawn OTA and CMFB from their extracted netlists and every other block from its xschem netlist. `make extracted` takes Magic's extraction (capacitance only) and merges parallel fingers into the schematic's multi-finger devices (doc/notes-layout.md). Each cell below gives the schematic figure, then the extracted one. The extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` in the CI run of commit 639fdf3 (clean clone, empty HOME). The schematic figures come from `make schematic-corners` at the same commit (doc/runs/schematic-corners.txt). In that record four runs timed out at 30 minutes because the yield and crossings records shared the machine, so bias_startup at tt, ss_hot and ss_cold and noise at ss_hot_rlow come from `signoff sim signoff/jasra.toml BENCH --corner C --schematic` at the same commit. signoff labels every figure of this configuration, which is of kind models, as schematic, in its table and in its values.csv; the netlists of each run (cells.spice) hold the extracted OTA and CMFB.
 
 The five corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V, -40 C, R and C low) and ss_hot_rlow (1.62 V, 125 C, R and C low). Noise is judged at 125 C at every corner, so ss_hot and ss_cold read the same there.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | status |
 |---|---|---|---|---|---|---|---|
-| settle (ns) | at most 45 | 23.9 / 24.6 | 29.3 / 30.3 | 35.6 / 36.8 | 18.9 / 24.6 | 18.8 / 15.7 | met |
-| settle_stretch (ns) | at most 35 | 23.9 / 24.6 | 29.3 / 30.3 | 35.6 / 36.8 | 18.9 / 24.6 | 18.8 / 15.7 | missed at ss_cold (stretch, gates nothing) |
-| function, residue error (mV) | at most 5 | 0.18 / 0.19 | 0.25 / 0.25 | 0.22 / 0.22 | 0.18 / 0.18 | 0.33 / 0.34 | met; function_tt is the tt column |
+| settle (ns) | at most 45 | 22.1 / 26.2 | 23.1 / 29.7 | 32.8 / 33.8 | 19.9 / 23.3 | 17.3 / 19.1 | met |
+| settle_stretch (ns) | at most 35 | 22.1 / 26.2 | 23.1 / 29.7 | 32.8 / 33.8 | 19.9 / 23.3 | 17.3 / 19.1 | met (stretch) |
+| function, residue error (mV) | at most 5 | 0.18 / 0.19 | 0.25 / 0.25 | 0.22 / 0.22 | 0.18 / 0.18 | 0.32 / 0.34 | met; function_tt is the tt column |
 | dc_gain (dB) | at least 68 | 75.7 / 75.7 | 73.7 / 73.7 | 73.3 / 73.3 | 76.1 / 76.1 | 72.8 / 72.8 | met |
-| gain_error (%) | at most 0.1 | 0.047 / 0.048 | 0.065 / 0.067 | 0.056 / 0.057 | 0.045 / 0.046 | 0.090 / 0.093 | met |
+| gain_error (%) | at most 0.1 | 0.047 / 0.048 | 0.065 / 0.066 | 0.056 / 0.057 | 0.045 / 0.046 | 0.089 / 0.093 | met |
 | phase_margin (deg) | at least 60 | 72.1 / 68.8 | 78.7 / 74.8 | 72.0 / 69.2 | 67.4 / 64.6 | 77.3 / 73.1 | met |
-| cm_phase_margin (deg) | at least 45 | 83.3 / 84.0 | 86.6 / 86.7 | 83.8 / 84.7 | 81.2 / 82.3 | 88.9 / 88.4 | met |
+| cm_phase_margin (deg) | at least 45 | 83.4 / 84.0 | 86.8 / 86.8 | 84.0 / 84.8 | 81.3 / 82.3 | 89.0 / 88.5 | met |
 | noise at 125 C (V^2, estimate) | at most 7.9e-8 | 6.09e-8 / 6.08e-8 | 5.01e-8 / 5.03e-8 | 5.01e-8 / 5.03e-8 | 7.34e-8 / 7.29e-8 | 6.26e-8 / 6.31e-8 | met |
-| bias_startup (us) | at most 5 | 1.1 / 1.1 | 0.9 / 0.9 | 1.8 / 1.8 | 1.1 / 1.2 | 0.6 / 0.7 | met |
-| power (mW) | at most 2.7 | 2.38 / 2.38 | | | | | met, with the replica at two twelfths |
+| bias_startup (us) | at most 5 | 1.1 / 1.1 | 1.0 / 1.0 | 1.8 / 1.8 | 1.2 / 1.2 | 0.6 / 0.6 | met |
+| power (mW) | at most 2.7 | 2.38 / 2.38 | | | | | met |
 | model_settle (%) | at most 10 | | | | | | pending, the model is not built |
 
-The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 5ef88f1). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
+The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 639fdf3). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
 
 Mismatch rows, from the same runs (extracted, fixed seeds, at 1.62 V and 125 C):
 
 | row | limit | tt | ss_hot | status |
 |---|---|---|---|---|
-| settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 27.5 ns at tt and 33.4 ns at ss_hot |
-| gain_error_spread, sigma of 40 samples (%) | reported | 0.0032 (mean 0.081) | 0.0043 (mean 0.069) | stretch |
-| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.53 | 8.80 | met, with the replica at two twelfths |
+| settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 24.6 ns at tt and 31.2 ns at ss_hot |
+| gain_error_spread, sigma of 40 samples (%) | reported | 0.0033 (mean 0.081) | 0.0044 (mean 0.069) | stretch |
+| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.58 | 8.78 | met |
 | comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
 
-The settle_cm_mismatch figures come from `signoff sim signoff/jasra.toml stage_settle --corner C -j 3` with the vbcm replica at two twelfths of a branch (extracted). The replica's mismatch set nearly all of the spread, and the trace is in the stage notes.
+The vbcm replica's mismatch set nearly all of the output CM spread, and it now copies two twelfths of an output branch instead of one. The trace and the attempts are in the stage notes.
 
 `make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit f566290, before the replica change (doc/runs/yield200.txt). All 400 samples settle, the slowest in 27.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0038%. The output common mode exceeds 10 mV in 7 samples at each corner, 19.3 mV at worst.
 
@@ -56,20 +56,19 @@ The project adds rows of its own that guard the benches and the switches.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | status |
 |---|---|---|---|---|---|---|---|
-| settle_step, amplifier excursion (V) | at least 1.0 | 1.07 / 1.04 | 0.96 / 0.95 | 1.10 / 1.07 | 1.12 / 1.08 | 0.75 / 0.75 | missed at ss_hot and ss_hot_rlow, pending |
-| settle_cm, output CM error (mV) | at most 10 | 1.37 / 1.25 | 1.80 / 1.77 | 6.12 / 6.13 | 0.43 / 0.72 | 6.29 / 6.90 | met |
-| function_cm, output CM error (mV) | at most 10 | 1.59 / 1.39 | 2.08 / 1.95 | 6.73 / 6.61 | 0.11 / 0.24 | 4.93 / 5.41 | met |
+| settle_step, amplifier excursion (V) | at least 1.0 | 1.23 / 1.19 | 1.21 / 1.18 | 1.25 / 1.21 | 1.23 / 1.18 | 1.16 / 1.12 | met |
+| settle_cm, output CM error (mV) | at most 10 | 1.29 / 1.19 | 0.92 / 0.81 | 4.20 / 4.11 | 0.86 / 0.69 | 6.85 / 7.50 | met |
+| function_cm, output CM error (mV) | at most 10 | 1.54 / 1.33 | 1.18 / 1.01 | 4.64 / 4.50 | 1.09 / 0.89 | 5.65 / 6.02 | met |
 | function_codes, wrong codes 65 mV from each threshold | 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | met |
 | amplify_window, p2 rising to p2e falling (ns) | at least 45 | 47.3 / 47.3 | 46.2 / 46.1 | 46.0 / 46.0 | 48.1 / 48.1 | 46.5 / 46.5 | met |
-| startup_cm, output CM error after power-up (mV) | at most 10 | 1.47 / 1.31 | 2.02 / 1.89 | 5.12 / 5.00 | 0.04 / 0.24 | 4.67 / 4.97 | met |
-| bootswitch_overstress (mV over the supply) | at most 50 | 148 / 151 | 119 / 126 | 150 / 151 | 161 / 156 | 121 / 124 | missed, pending |
+| startup_cm, output CM error after power-up (mV) | at most 10 | 1.41 / 1.24 | 1.09 / 0.93 | 4.19 / 4.04 | 0.99 / 0.78 | 5.52 / 5.86 | met |
+| bootswitch_overstress (mV over the supply) | at most 50 | 148 / 151 | 116 / 115 | 146 / 150 | 157 / 156 | 122 / 124 | missed, pending |
 
-The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic, commit deb6519). Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 169.1 mV at ss, 1.98 V, -40 C, and stands pending, so the record ends in SIGNOFF OPEN.
+The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic, commit c053cd2). Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 170.5 mV at ss, 1.98 V, -40 C, and stands pending, so the record ends in SIGNOFF OPEN.
 
-Two rows stay open, each in signoff/pending with its figures:
+One row of the stage stays open, in signoff/pending with its figures. bootswitch_overstress is missed by 65 to 121 mV at the corners and crossings after nine attempts (doc/notes-switched-cap.md). MC of the reference switches sees the boosted plate against its low gate as the cell turns on.
 
-- settle_step shows that the settling bench moves the amplifier by less than 1 V at the two hot slow corners. The next stage's top-plate switch spreads the preset's kick over one to two nanoseconds, and the fast OTA answers it before it is whole. The settling figures there are therefore optimistic, and the guard needs another stimulus.
-- bootswitch_overstress is missed by 70 to 110 mV after nine attempts (doc/notes-switched-cap.md). MC of the reference switches sees the boosted plate against its low gate as the cell turns on.
+The settling bench presets the next stage's capacitors to 1.1 V differential, opposite to the coming residue, and the load samples from the fall of p1, so its charge lands on the open outputs before the feedback cap closes the loop. The amplifier then moves 1.12 to 1.25 V at every corner, schematic and extracted (settle_step). While the load sampled on p2 only, the fast OTA answered its kick before it was whole, the step fell to 0.75 V at ss_hot_rlow, and the settling figures there were optimistic (doc/notes-stage.md).
 
 ## Layout
 
@@ -94,7 +93,7 @@ Each patch is applied by `signoff run` to a copy of the project, which is rebuil
 
 ## CI time
 
-The whole of `.ci/run` took 38 minutes on 8 cores on a clean clone with an empty HOME (commit 5ef88f1), against the aim of 30. The sign-off run of signoff/jasra.toml took 1363 s in its spec group and 750 s in its faults, and signoff/jasra_core.toml about 2 minutes. A low-priority yield run shared the machine. The times below are wall seconds of each run with one ngspice thread, from `make run-times` at the end of that CI run.
+The whole of `.ci/run` took 38 minutes on 8 cores on a clean clone with an empty HOME (commit 5ef88f1), against the aim of 30. The sign-off run of signoff/jasra.toml took 1363 s in its spec group and 750 s in its faults, and signoff/jasra_core.toml about 2 minutes. A low-priority yield run shared the machine. The times below are wall seconds of each run with one ngspice thread, from `make run-times` at the end of that CI run. The CI run of commit 639fdf3 also passed, in 91 minutes, but the yield, crossings and schematic records ran beside it on the same 8 cores, so its times are not comparable.
 
 | bench | runs | one run (s) | all runs (s) |
 |---|---|---|---|
