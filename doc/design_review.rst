@@ -209,7 +209,7 @@ covers it.
      - low
      - It runs 200 samples of the settling bench at tt and ss_hot, 1.62 V and 125 C, on the
        schematic, and keeps its report in doc/runs/yield200.txt, failures too. At commit
-       1a177d7 all 400 samples settle (slowest 25.8 ns at tt and 31.1 ns at ss_hot), the gain
+       c053cd2 all 400 samples settle (slowest 25.8 ns at tt and 31.1 ns at ss_hot), the gain
        error's sigma is 0.0030% and 0.0039%, and the output common mode exceeds 10 mV in 2
        samples, 14.4 mV at worst (19.3 mV and 14 samples with the one-twelfth replica).
      - doc/runs/yield200.txt

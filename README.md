@@ -50,7 +50,7 @@ Mismatch rows, from the same runs (extracted, fixed seeds, at 1.62 V and 125 C):
 
 The vbcm replica's mismatch set nearly all of the output CM spread, and it now copies two twelfths of an output branch instead of one. The trace and the attempts are in the stage notes.
 
-`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit 1a177d7 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 25.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0039%. The output common mode has a sigma of 2.0 and 1.9 mV and exceeds 10 mV in 2 of the 400 samples, 14.4 mV at worst (sample 106 at tt, which was also the worst at 19.3 mV with the one-twelfth replica). That sample lies about seven sigma out, so something besides the replica sets it, and it has not been traced.
+`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit c053cd2 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 25.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0039%. The output common mode has a sigma of 2.0 and 1.9 mV and exceeds 10 mV in 2 of the 400 samples, 14.4 mV at worst (sample 106 at tt, which was also the worst at 19.3 mV with the one-twelfth replica). That sample lies about seven sigma out, so something besides the replica sets it, and it has not been traced.
 
 The project adds rows of its own that guard the benches and the switches.
 

@@ -26,7 +26,7 @@ The residue is read when p2e falls, which is when the next stage samples it. The
 ## Mismatch
 
 - **Output CM under mismatch.** Over the 40 mismatch samples of the yield row at 1.62 V and 125 C, out_cm_error_mv reached 10.02 mV at tt and 12.73 mV at ss_hot, one sample over 10 mV at each corner, where the nominal runs read 1.25 and 1.77 mV. Before the second revision's vbcm replica and vbp branch the same samples read 19.5 mV at tt (10 of 40 over) and 22.9 mV at ss_hot (8 of 40). The vbcm replica set most of the spread, and it now takes two twelfths of a branch (Output CM spread from the vbcm replica, below). The row settle_cm_mismatch is met at both corners, 7.58 mV at tt and 8.78 mV at ss_hot in the CI run of commit 639fdf3 (extracted).
-- **Output CM in 200 samples.** `make yield200` at commit 1a177d7 (schematic) puts 2 of 400 samples over 10 mV with the two-twelfths replica, 14.4 mV at worst in sample 106 at tt, against a sigma of 2.0 mV. Sample 106 was also the worst with the one-twelfth replica (19.3 mV). It lies about seven sigma out, so another device sets it, and it is not traced yet.
+- **Output CM in 200 samples.** `make yield200` at commit c053cd2 (schematic) puts 2 of 400 samples over 10 mV with the two-twelfths replica, 14.4 mV at worst in sample 106 at tt, against a sigma of 2.0 mV. Sample 106 was also the worst with the one-twelfth replica (19.3 mV). It lies about seven sigma out, so another device sets it, and it is not traced yet.
 - **Gain error under mismatch.** In the same samples gain_error_pct averages 0.081% at tt and 0.069% at ss_hot, with a sigma of 0.0032% and 0.0043% (the reported row gain_error_spread), and no sample exceeds 0.1%.
 
 Unless the section below says otherwise, these figures come from the whole sign-off run `signoff run signoff/jasra.toml` at commit f566290 (extracted OTA and CMFB), which runs the settle_yield, gain_error_spread and settle_cm_mismatch rows on the same 80 runs.
