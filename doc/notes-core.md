@@ -135,7 +135,7 @@ With M12 at 36 or 48 fingers and the sense caps at 330 fF, function_cm reached 1
 
 The replica now takes exactly one twelfth of an output branch in whole fingers of the OTA devices, so the sizing script rounds the sources to multiples of 12 fingers and the tail to 24, and the fixed sink to a multiple of 12. The tail and its copies are at L = 2 um, and the sense caps are 660 fF (18 um square). cmc now sits 2.4 mV off at ss_cold and 2.1 mV at ss_hot_rlow, and function_cm is 7.1 mV at worst.
 
-Under mismatch the one-twelfth replica set nearly all of the output CM spread (3.7 mV rms over the 40 samples at tt, 1.62 V and 125 C), and it now takes two twelfths of a branch. The trace and the attempts are in the stage notes.
+Under mismatch the one-twelfth replica set nearly all of the output CM spread (3.7 mV rms over the 40 samples at tt, 1.62 V and 125 C, extracted, `signoff sim signoff/jasra.toml stage_settle --corner tt` at commit cf3e534), and it now takes two twelfths of a branch. The trace and the attempts are in the stage notes.
 
 ## Noise from the switch size
 
