@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout extracted plots sizing stage test check signoff pending run-times crossings schematic-corners yield200 clean
+.PHONY: all netlists schematics layout extracted plots sizing stage model test check signoff pending run-times crossings schematic-corners yield200 clean
 
 all: netlists stage
 
@@ -59,7 +59,16 @@ sizing:
 stage: netlists layout extracted
 	signoff sim $(CONFIG) stage_function --corner tt
 
-test: netlists
+# the stage model's own bench, on a parameter set that model_agreement wrote at tt
+MODEL := model/jasra_stage.sv
+build/model/stage_tb.vvp: $(MODEL) model/stage_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -o $@ $^
+
+model: build/model/stage_tb.vvp
+	vvp -n $< +jasra_params=tests/cases/model/params_tt.txt
+
+test: netlists model
 	tclsh tests/all.tcl
 
 # every configuration in signoff/, whole; each must end open or passed
