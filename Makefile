@@ -1,5 +1,3 @@
-# Jasra build and checks
-
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/jasra.toml

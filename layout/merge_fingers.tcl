@@ -1,5 +1,3 @@
-# Magic's extraction writes one MOSFET per finger; merge parallel fingers into one multi-finger device
-
 namespace eval merge {}
 
 # Returns {key name params} for a MOSFET, where the key names the fingers that can share one device

@@ -1,4 +1,3 @@
-# Generates doc/layout-ota.png and doc/layout-cmfb.png from build/gds (make plots)
 import os
 import pya
 

@@ -1,4 +1,3 @@
-# Runs every tests/*.test file and prints one closing line for CI
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]

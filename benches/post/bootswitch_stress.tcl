@@ -1,5 +1,3 @@
-# Overstress of the bootstrapped switches from the largest device voltages that the deck writes
-
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval bootswitch_stress {}

@@ -1,5 +1,3 @@
-# Residue error, codes, amplify window and power of the stage at the real clock
-
 source [file join [file dirname [info script]] stage.tcl]
 
 namespace eval stage_function {}

@@ -1,5 +1,3 @@
-# Reader for ngspice wrdata files written with wr_singlescale and wr_vecnames
-
 namespace eval wave {}
 
 # Returns a dict from vector name to list of values; the scale comes first

@@ -1,0 +1,133 @@
+# Jasra datasheet
+
+Jasra is the first stage of a 10-bit, 10 MS/s pipelined converter in SKY130: a fully differential 1.5-bit MDAC with a bottom-plate flip-around network (Cs = Cf = 1.3 pF), two comparators at plus and minus a quarter of full scale, a folded-cascode OTA with a switched-capacitor CMFB, a constant-gm bias and a non-overlapping phase generator. It samples on the clock's high half and amplifies the residue 2 vin - D vref on its low half. The OTA and the CMFB are drawn in Magic, and every other block is an xschem schematic.
+
+```
+            500 R  +----------------- mdac ------------------+        +------ load ------+
+ vinp/vinn -/\/\---+ vin -> Cs,Cf        | top plates -> vcmi |  out   | next-stage Cs,Cf |
+                   |   Cs -> vrefp/vcm/vrefn in phase 2 (sel) +--------+ clocked phase 2  |
+                   +--------------------+---------------------+        +------------------+
+                                        | xp/xn                 ^ voutp/voutn
+                                   +----v-----+   cmc   +-------+--+
+                     bias ---------+   ota    +<--------+   cmfb   |
+                  (vbn vbp vcn vcp)+----------+         +----------+
+ vinp/vinn --> subadc (ladder, 2 comparators) --> decode --> sel  (dhi, dlo out)
+ clk -------> phasegen --> p1 p1e p2 p2e and complements
+```
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 10 MHz clock; high half samples (p1), low half amplifies (p2) |
+| vinp, vinn | input | differential input, 1 V peak-to-peak differential full scale around vcm |
+| vrefp, vrefn | input | vcm + 0.25 V and vcm - 0.25 V (vref = 0.5 V differential) |
+| vcm | input | 0.75 V, output common mode and the reference midpoint |
+| vcmi | input | 0.95 V, common mode of the OTA inputs |
+| voutp, voutn | output | differential residue, valid as p2e falls |
+| dhi, dlo | output | thermometer decision: D = +1 with both high, 0 with dlo alone, -1 with neither |
+| p1, p1b, p1e, p1eb, p2, p2b, p2e, p2eb | output | the phases and their complements, for the next stage |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 125 C |
+| clock | 10 MHz, 50% duty |
+| source impedance | 500 Ohm per input leg |
+| load | the next stage's Cs and Cf (2.6 pF per side) through its switches |
+
+The five sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C high), ss_cold (1.62 V, -40 C, R and C high), ff_cold (1.98 V, -40 C, R and C low) and ss_hot_rlow (1.62 V, 125 C, R and C low).
+
+## Performance
+
+The stage benches simulate the drawn OTA and CMFB from their extracted netlists, with parallel fingers merged (doc/notes-layout.md), and every other block from its xschem netlist. Extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` in the CI run of commit 639fdf3 (clean clone, empty HOME). Schematic figures come from `make schematic-corners` at the same commit (doc/runs/schematic-corners.txt). In that record four runs timed out at 30 minutes because other records shared the machine, so bias_startup at tt, ss_hot and ss_cold and noise at ss_hot_rlow come from `signoff sim signoff/jasra.toml BENCH --corner C --schematic` at the same commit. The circuits have not changed since that commit. The typical figure is the tt column. Noise is judged at 125 C at every corner, so ss_hot and ss_cold read the same there. Power is 2.38 mW at tt (schematic and extracted), against at most 2.7 mW.
+
+| row | limit | view | tt (typical) | ss_hot | ss_cold | ff_cold | ss_hot_rlow | minimum | maximum |
+|---|---|---|---|---|---|---|---|---|---|
+| settle (ns) | at most 45 | schematic | 22.1 | 23.1 | 32.8 | 19.9 | 17.3 | 17.3 | 32.8 |
+|  |  | extracted | 26.2 | 29.7 | 33.8 | 23.3 | 19.1 | 19.1 | 33.8 |
+| function, residue error (mV) | at most 5 | schematic | 0.18 | 0.25 | 0.22 | 0.18 | 0.32 | 0.18 | 0.32 |
+|  |  | extracted | 0.19 | 0.25 | 0.22 | 0.18 | 0.34 | 0.18 | 0.34 |
+| dc_gain (dB) | at least 68 | schematic | 75.7 | 73.7 | 73.3 | 76.1 | 72.8 | 72.8 | 76.1 |
+|  |  | extracted | 75.7 | 73.7 | 73.3 | 76.1 | 72.8 | 72.8 | 76.1 |
+| gain_error (%) | at most 0.1 | schematic | 0.047 | 0.065 | 0.056 | 0.045 | 0.089 | 0.045 | 0.089 |
+|  |  | extracted | 0.048 | 0.066 | 0.057 | 0.046 | 0.093 | 0.046 | 0.093 |
+| phase_margin (deg) | at least 60 | schematic | 72.1 | 78.7 | 72.0 | 67.4 | 77.3 | 67.4 | 78.7 |
+|  |  | extracted | 68.8 | 74.8 | 69.2 | 64.6 | 73.1 | 64.6 | 74.8 |
+| cm_phase_margin (deg) | at least 45 | schematic | 83.4 | 86.8 | 84.0 | 81.3 | 89.0 | 81.3 | 89.0 |
+|  |  | extracted | 84.0 | 86.8 | 84.8 | 82.3 | 88.5 | 82.3 | 88.5 |
+| noise at 125 C (V^2, estimate) | at most 7.9e-8 | schematic | 6.09e-8 | 5.01e-8 | 5.01e-8 | 7.34e-8 | 6.26e-8 | 5.01e-8 | 7.34e-8 |
+|  |  | extracted | 6.08e-8 | 5.03e-8 | 5.03e-8 | 7.29e-8 | 6.31e-8 | 5.03e-8 | 7.29e-8 |
+| bias_startup (us) | at most 5 | schematic | 1.1 | 1.0 | 1.8 | 1.2 | 0.6 | 0.6 | 1.8 |
+|  |  | extracted | 1.1 | 1.0 | 1.8 | 1.2 | 0.6 | 0.6 | 1.8 |
+| settle_step (V) | at least 1.0 | schematic | 1.23 | 1.21 | 1.25 | 1.23 | 1.16 | 1.16 | 1.25 |
+|  |  | extracted | 1.19 | 1.18 | 1.21 | 1.18 | 1.12 | 1.12 | 1.21 |
+| settle_cm (mV) | at most 10 | schematic | 1.29 | 0.92 | 4.2 | 0.86 | 6.85 | 0.86 | 6.85 |
+|  |  | extracted | 1.19 | 0.81 | 4.11 | 0.69 | 7.5 | 0.69 | 7.5 |
+| function_cm (mV) | at most 10 | schematic | 1.54 | 1.18 | 4.64 | 1.09 | 5.65 | 1.09 | 5.65 |
+|  |  | extracted | 1.33 | 1.01 | 4.5 | 0.89 | 6.02 | 0.89 | 6.02 |
+| function_codes | 0 | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+|  |  | extracted | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| amplify_window (ns) | at least 45 | schematic | 47.3 | 46.2 | 46.0 | 48.1 | 46.5 | 46.0 | 48.1 |
+|  |  | extracted | 47.3 | 46.1 | 46.0 | 48.1 | 46.5 | 46.0 | 48.1 |
+| startup_cm (mV) | at most 10 | schematic | 1.41 | 1.09 | 4.19 | 0.99 | 5.52 | 0.99 | 5.52 |
+|  |  | extracted | 1.24 | 0.93 | 4.04 | 0.78 | 5.86 | 0.78 | 5.86 |
+| bootswitch_overstress (mV) | at most 50 | schematic | 148 | 116 | 146 | 157 | 122 | 116 | 157 |
+|  |  | extracted | 151 | 115 | 150 | 156 | 124 | 115 | 156 |
+
+bootswitch_overstress is a row of our own and the one row missed. It stays in signoff/pending after nine recorded attempts (doc/notes-switched-cap.md).
+
+The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 639fdf3). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
+
+## Mismatch
+
+The mismatch rows come from the same CI run (extracted, fixed seeds, at 1.62 V and 125 C).
+
+| row | limit | tt | ss_hot | status |
+|---|---|---|---|---|
+| settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 24.6 ns at tt and 31.2 ns at ss_hot |
+| gain_error_spread, sigma of 40 samples (%) | reported | 0.0033 (mean 0.081) | 0.0044 (mean 0.069) | stretch |
+| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.58 | 8.78 | met |
+| comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
+
+`make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit c053cd2 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 25.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0039%. The output common mode has a sigma of 2.0 and 1.9 mV and exceeds 10 mV in 2 of the 400 samples, 14.4 mV at worst (sample 106 at tt, which was also the worst at 19.3 mV with the one-twelfth replica). That sample lies about seven sigma out, so something besides the replica sets it, and it has not been traced.
+
+![Yield histogram](plot-yield-settle.png)
+
+## Crossings
+
+The block rows run at the five corners and at four crossings (ss at 1.98 V and -40 C; ff at 1.62 V and 125 C with R low; ff with R and C high; tt at 1.62 V and 125 C) in `make crossings` (doc/runs/crossings.txt, schematic, commit c053cd2). Every block row holds there. bootswitch_overstress misses at every corner and crossing, worst 170.5 mV at ss, 1.98 V, -40 C, and stands pending, so the record ends in SIGNOFF OPEN.
+
+## Model
+
+MODEL_SECTION
+
+## Sizing method
+
+SIZING_SECTION
+
+## Linearity and spectrum
+
+RECORDS_SECTION
+
+## Plots
+
+![Settling at ss_cold](plot-settle-ss_cold.png)
+
+![OTA gain and phase at tt](plot-ota-ac-tt.png)
+
+![Output noise density at tt](plot-noise-tt.png)
+
+## Layout
+
+| cell | size (um) | area (um^2) | wiring (fF) |
+|---|---|---|---|
+| ota | 203.1 x 279.0 | 56673 | 6083 |
+| cmfb | 44.9 x 31.6 | 1420 | 108 |
+
+The input pair is common-centroid (ABBA over two rows) with dummies and a guard ring. Both cells are DRC clean and match their schematics in LVS (`signoff run signoff/jasra_core.toml`, SIGNOFF PASS).
+
+![OTA layout](layout-ota.png) ![CMFB layout](layout-cmfb.png)
