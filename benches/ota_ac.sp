@@ -20,8 +20,12 @@ vp2e p2e 0 {vdd}
 vp2eb p2eb 0 0
 
 * DEVICE UNDER TEST
-xbias vdd 0 vbn vbp vcn vcp vbcm bias
-xota vdd 0 inp inn outp outn cmc vbn vbp vcn vcp ota
+* The OTA and the bias cell draw through sources of their own, so that their currents are read at their
+* pins on the extracted OTA too.
+vsenseota vdd otavdd dc 0
+vsensebias vdd biasvdd dc 0
+xbias biasvdd 0 vbn vbp vcn vcp vbcm bias
+xota otavdd 0 inp inn outp outn cmc vbn vbp vcn vcp ota
 xcmfb vdd 0 outp outn vcm vbcm cmc p1 p1b p2 p2b cmfb
 
 * DIFFERENTIAL DRIVE, 500 OHM PER LEG
@@ -136,7 +140,10 @@ echo "ron_loadin_ohm = $&ron_loadin_ohm"
 let out_cm = (v(outp) + v(outn)) / 2
 let bias_vbcm = v(vbcm)
 let cmc_op = v(cmc)
-wrdata op.txt out_cm bias_vbcm cmc_op
+let supply_v = v(vdd)
+let ota_supply = i(vsenseota)
+let bias_supply = i(vsensebias)
+wrdata op.txt out_cm bias_vbcm cmc_op supply_v ota_supply bias_supply
 let out_dm0 = v(outp) - v(outn)
 set opplot = $curplot
 

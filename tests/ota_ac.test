@@ -78,10 +78,38 @@ test ota_ac-9 {CM error beyond the limit fails, either sign} -body {
     list [catch {ota_ac::cm_error_mv 0.761 0.75 0.01}] [catch {ota_ac::cm_error_mv 0.739 0.75 0.01}]
 } -result {1 1}
 
+# SUPPLY CURRENTS
+proc operating_point {supply ota bias} {
+    dict create out_cm 0.75 supply_v $supply ota_supply $ota bias_supply $bias
+}
+
+test supply-1 {1.08 mA and 90 uA from 1.62 V read as such, 1.8954 mW together} -body {
+    set figures [ota_ac::supply [operating_point 1.62 1.08e-3 90e-6]]
+    list [format %.1f [dict get $figures ota_supply_ua]] [format %.1f [dict get $figures bias_supply_ua]] \
+        [format %.4f [dict get $figures ota_bias_power_mw]]
+} -result {1080.0 90.0 1.8954}
+
+test supply-2 {a current drawn the wrong way through its sense source fails} -body {
+    list [catch {ota_ac::supply [operating_point 1.8 -1.08e-3 90e-6]} message] [string match *ota_supply* $message] \
+        [catch {ota_ac::supply [operating_point 1.8 1.08e-3 -90e-6]} message] [string match *bias_supply* $message]
+} -result {1 1 1 1}
+
+test supply-3 {an operating point without the sense currents fails} -body {
+    ota_ac::supply [dict create out_cm 0.75 supply_v 1.8]
+} -returnCodes error -result {operating point has no ota_supply}
+
 # WHOLE POST ON CASE FILES
 test ota_ac-10 {figures from a synthetic run} -body {
     ota_ac::main [file join $cases good]
-} -match regexp -output {out_cm_v = 0\.752\nout_cm_err_mv = 2\ndc_gain_db = 66\.02\d*\ngbw_mhz = (99\.9\d*|100)\nchord_gain_db = 66\.02\d*\n}
+} -match regexp -output {out_cm_v = 0\.752\nout_cm_err_mv = 2\nota_supply_ua = 1080\nbias_supply_ua = 90\nota_bias_power_mw = 2\.106\ndc_gain_db = 66\.02\d*\ngbw_mhz = (99\.9\d*|100)\nchord_gain_db = 66\.02\d*\n}
+
+test ota_ac-13 {an operating point without the supply columns fails} -body {
+    ota_ac::main [file join $cases no_supply]
+} -returnCodes error -match glob -result {*no supply_v*} -output {*}
+
+test ota_ac-14 {a reversed supply current fails} -body {
+    ota_ac::main [file join $cases supply_reversed]
+} -returnCodes error -match glob -result {*must be positive*} -output {*}
 
 test ota_ac-11 {a garbled sweep fails} -body {
     ota_ac::main [file join $cases garbled]

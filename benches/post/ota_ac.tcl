@@ -69,11 +69,32 @@ proc ota_ac::cm_error_mv {cm vcm limit} {
     return [expr {1e3 * $error}]
 }
 
+# Supply currents of the OTA and the bias cell at the operating point in uA, and their power in mW
+proc ota_ac::supply {op} {
+    set values {}
+    foreach name {supply_v ota_supply bias_supply} {
+        if {![dict exists $op $name]} {
+            error "operating point has no $name"
+        }
+        set value [lindex [dict get $op $name] 0]
+        if {$value <= 0.0} {
+            error "operating point gives $name = $value, which must be positive"
+        }
+        lappend values $value
+    }
+    lassign $values supply ota bias
+    return [dict create ota_supply_ua [expr {1e6 * $ota}] bias_supply_ua [expr {1e6 * $bias}] \
+        ota_bias_power_mw [expr {1e3 * $supply * ($ota + $bias)}]]
+}
+
 proc ota_ac::main {folder} {
     set op [wave::read [file join $folder op.txt]]
     set cm [lindex [dict get $op out_cm] 0]
     wave::figure out_cm_v $cm
     wave::figure out_cm_err_mv [cm_error_mv $cm $ota_ac::vcm $ota_ac::cm_limit]
+    dict for {name value} [supply $op] {
+        wave::figure $name $value
+    }
 
     set ac [wave::read [file join $folder ac.txt]]
     set real [dict get $ac gain_re]
