@@ -88,6 +88,39 @@ test excursion-1 {a step from -0.5 V to +0.5 V is a 1 V excursion} -body {
     near [stage::excursion $times $values 0 100e-9] 1.0 1e-6
 } -result 1
 
+test overshoot-1 {a 1 V rising step that peaks 50 mV past its final value reads 5%} -body {
+    lassign [knots [dict create 0 -0.5 10e-9 0.55 20e-9 0.5 60e-9 0.5] 10e-12 60e-9] times values
+    format %.3f [stage::overshoot_pct $times $values 0 60e-9]
+} -result 5.000
+
+test overshoot-2 {a falling step that dips 50 mV below its final value reads 5% too} -body {
+    lassign [knots [dict create 0 0.5 10e-9 -0.55 20e-9 -0.5 60e-9 -0.5] 10e-12 60e-9] times values
+    format %.3f [stage::overshoot_pct $times $values 0 60e-9]
+} -result 5.000
+
+test overshoot-3 {a kick away from the final value at the start is no overshoot} -body {
+    lassign [knots [dict create 0 -0.5 1e-9 -0.6 20e-9 0.5 60e-9 0.5] 10e-12 60e-9] times values
+    lassign [knots [dict create 0 0.5 1e-9 0.6 20e-9 -0.5 60e-9 -0.5] 10e-12 60e-9] falling_times falling
+    list [stage::overshoot_pct $times $values 0 60e-9] [stage::overshoot_pct $falling_times $falling 0 60e-9]
+} -result {0.0 0.0}
+
+test overshoot-4 {an overshoot counts against the whole excursion, kick included} -body {
+    lassign [knots [dict create 0 -0.5 1e-9 -0.6 10e-9 0.511 20e-9 0.5 60e-9 0.5] 10e-12 60e-9] times values
+    format %.3f [stage::overshoot_pct $times $values 0 60e-9]
+} -result 1.000
+
+test overshoot-5 {a first-order step reads no overshoot} -body {
+    lassign [exponential -0.5 0.5 3e-9 10e-12 100e-9] times values
+    stage::overshoot_pct $times $values 0 100e-9
+} -result 0.0
+
+test overshoot-6 {an empty window or one without a step fails} -body {
+    lassign [exponential -0.5 0.5 3e-9 10e-12 100e-9] times values
+    list [catch {stage::overshoot_pct $times $values 50e-9 50e-9} message] [string match *empty* $message] \
+        [catch {stage::overshoot_pct $times [lrepeat [llength $times] 0.2] 0 100e-9} message] \
+        [string match *no\ step* $message]
+} -result {1 1 1 1}
+
 test crossings-1 {rising and falling edges are told apart} -body {
     set times {0 1 2 3 4 5}
     set values {0 0 1.8 1.8 0 0}

@@ -110,6 +110,44 @@ test settle-figures-8 {a run cut short fails} -body {
     stage_settle::figures [stage_run [lrange [settle_conversions 2e-9 2e-9] 0 2] 90e-9]
 } -returnCodes error -match glob -result {*four measured*}
 
+test settle-figures-9 {steps without ringing read no overshoot} -body {
+    dict get [stage_settle::figures [stage_run [settle_conversions 2e-9 4e-9] 90e-9]] overshoot_pct
+} -result 0.0
+
+test settle-figures-10 {a run without one of the outputs fails} -body {
+    stage_settle::figures [dict remove [stage_run [settle_conversions 2e-9 2e-9] 90e-9] v(voutn)]
+} -returnCodes error -match glob -result {*v(voutn) is missing*}
+
+# Two 1 V steps of 40 ns, 50 ns apart, peaking first and second past their final values by the given
+# fractions of the step; straight segments between knots, sampled every 10 ps
+proc two_steps {first second} {
+    set points [dict create 0 -0.5 8e-9 [expr {0.5 + $first}] 16e-9 0.5 40e-9 0.5 \
+        50e-9 0.5 58e-9 [expr {-0.5 - $second}] 66e-9 -0.5 90e-9 -0.5]
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 9000} {incr index} {
+        set t [expr {$index * 10e-12}]
+        lappend times $t
+        lappend values [stage::value_at [dict keys $points] [dict values $points] $t]
+    }
+    return [list $times $values]
+}
+
+set two_windows {{0 40e-9 41e-9} {50e-9 90e-9 90e-9}}
+
+test overshoot-figures-1 {the larger overshoot of the two steps counts, in either order} -body {
+    lassign [two_steps 0.02 0.06] times values
+    set one [stage_settle::overshoot_pct $times $values $two_windows]
+    lassign [two_steps 0.06 0.02] times values
+    set two [stage_settle::overshoot_pct $times $values $two_windows]
+    list [format %.2f $one] [format %.2f $two]
+} -result {6.00 6.00}
+
+test overshoot-figures-2 {no window to judge fails} -body {
+    lassign [two_steps 0.02 0.06] times values
+    stage_settle::overshoot_pct $times $values {}
+} -returnCodes error -match glob -result {*no amplify window*}
+
 # Warm-up and six conversions at the real clock, residues exact unless changed
 proc function_conversions {} {
     set result {{0.3 0.1 1e-9 0}}

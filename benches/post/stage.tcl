@@ -116,6 +116,31 @@ proc stage::excursion {times values start stop} {
     return $largest
 }
 
+# Largest swing past the final value, on the side away from the value at start, in percent of the
+# excursion; a step that never passes its final value reads 0
+proc stage::overshoot_pct {times values start stop} {
+    if {$stop <= $start} {
+        error "overshoot window is empty"
+    }
+    set final [stage::value_at $times $values $stop]
+    set initial [stage::value_at $times $values $start]
+    if {abs($final - $initial) < 1e-6} {
+        error "the window holds no step"
+    }
+    set direction [expr {$final > $initial ? 1.0 : -1.0}]
+    set beyond 0.0
+    foreach t $times v $values {
+        if {$t <= $start} {
+            continue
+        }
+        if {$t > $stop} {
+            break
+        }
+        set beyond [expr {max($beyond, $direction * ($v - $final))}]
+    }
+    return [expr {100.0 * $beyond / [stage::excursion $times $values $start $stop]}]
+}
+
 # RESIDUE
 
 # Ideal residue 2*vin - D*vref, with D from the two comparator outputs

@@ -8,6 +8,20 @@ namespace eval stage_settle {
     variable settled_margin 0.5e-9   ;# final value taken this long before p2e falls
 }
 
+# Worst overshoot over the given amplify windows, in percent of each step
+proc stage_settle::overshoot_pct {times values windows} {
+    variable settled_margin
+    if {![llength $windows]} {
+        error "no amplify window to judge"
+    }
+    set worst 0.0
+    foreach window $windows {
+        lassign $window rise early
+        set worst [expr {max($worst, [stage::overshoot_pct $times $values $rise [expr {$early - $settled_margin}]])}]
+    }
+    return $worst
+}
+
 # Figures of a run: windows 1 and 2 are the full-scale pair, 3 and 4 the D = 0 pair
 proc stage_settle::figures {data} {
     variable band
@@ -47,6 +61,7 @@ proc stage_settle::figures {data} {
     }
     set settle_ns [tcl::mathfunc::max {*}$settle_times]
     set step_v [tcl::mathfunc::min {*}$steps]
+    set overshoot [overshoot_pct $times $differential [lrange $windows 1 2]]
 
     set pairs [list [concat [lrange $residues 0 1] [lrange $ideals 0 1]] \
                    [concat [lrange $residues 2 3] [lrange $ideals 2 3]]]
@@ -55,6 +70,7 @@ proc stage_settle::figures {data} {
                 settle_ns $settle_ns \
                 settle_ok [expr {$settle_ns <= $window_limit_ns ? 1 : 0}] \
                 step_v $step_v \
+                overshoot_pct $overshoot \
                 gain_error_pct [stage::gain_error_pct $pairs] \
                 out_cm_error_mv [expr {1e3 * $cm_error}]]
 }
