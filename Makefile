@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout extracted plots sizing stage test check signoff pending run-times crossings schematic-corners yield200 clean
+.PHONY: all netlists schematics layout extracted plots sizing stage test check signoff pending run-times crossings schematic-corners squarelaw yield200 clean
 
 all: netlists stage
 
@@ -52,7 +52,7 @@ extracted: netlists layout
 plots: layout
 	klayout -zz -r layout/plot.py
 
-# sizing/ota_sizes.txt is generated here and committed
+# sizing/ota_sizes.txt and sizing/ota_sizes_squarelaw.txt are generated here and committed
 sizing:
 	tclsh sizing/sizing.tcl
 
@@ -88,12 +88,12 @@ run-times:
 	           printf "%-18s %3d runs %8.0f s in all %6.1f s a run\n", bench, count, total, total / count }'; \
 	done
 
-# A run record: the command's report in doc/runs/NAME.txt with signoff's table appended, kept even when
-# the run fails; $(1) is the record's name, $(2) the command, $(3) its folder under build/signoff
+# A run record: the command's report in doc/runs/NAME.txt with signoff's tables appended, kept even when
+# the run fails; $(1) is the record's name, $(2) the command, $(3) its folders under build/signoff
 define record
 	@mkdir -p doc/runs
 	$(2) > doc/runs/$(1).txt 2>&1; status=$$?; \
-	  { echo; cat build/signoff/$(3)/spec/table.md; } >> doc/runs/$(1).txt 2>&1; \
+	  for folder in $(3); do { echo; cat build/signoff/$$folder/spec/table.md; } >> doc/runs/$(1).txt 2>&1; done; \
 	  cat doc/runs/$(1).txt; exit $$status
 endef
 
@@ -106,6 +106,29 @@ crossings: netlists
 STAGE_BENCHES := stage_settle stage_function ota_ac loop noise bias_startup bootswitch_stress
 schematic-corners: netlists
 	$(call record,schematic-corners,signoff sim $(CONFIG) $(STAGE_BENCHES) --schematic --samples 0 -j 8 --out build/signoff/schematic,schematic)
+
+# The OTA sized by the square law against the charge-sheet OTA of the product, on the schematic at ss_hot
+# and ss_cold, outside CI. The variant's OTA netlist is the product's with the square-law sizes, because
+# the OTA schematic is not regenerated for it; its bias cell is written from the same sizes.
+SQUARELAW_SIZES := sizing/ota_sizes_squarelaw.txt
+SQUARELAW_BENCHES := stage_settle ota_ac loop
+SQUARELAW_OPTIONS := $(SQUARELAW_BENCHES) --schematic --corner ss_hot,ss_cold --samples 0 -j 2
+SQUARELAW_RUNS := signoff sim benches/squarelaw.toml $(SQUARELAW_OPTIONS) --out build/signoff/squarelaw; first=$$?; \
+  signoff sim $(CONFIG) $(SQUARELAW_OPTIONS) --out build/signoff/chargesheet && exit $$first
+
+build/squarelaw/ota.spice: build/xschem/ota.spice $(SQUARELAW_SIZES) sizing/resize_netlist.tcl
+	@mkdir -p build/squarelaw
+	tclsh sizing/resize_netlist.tcl $< $(SQUARELAW_SIZES) $@
+
+build/squarelaw/bias.spice: xschem/gen/bias.tcl $(SQUARELAW_SIZES)
+	@mkdir -p build/squarelaw $(HOME)/.xschem
+	tclsh xschem/gen/bias.tcl build/squarelaw/bias.sch $(SQUARELAW_SIZES)
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o build/squarelaw -N bias.spice build/squarelaw/bias.sch > build/squarelaw/bias.log 2>&1
+	@grep -q '^\.subckt bias ' $@ || { echo "netlist of the square-law bias has no .subckt line"; cat build/squarelaw/bias.log; exit 1; }
+
+squarelaw: netlists build/squarelaw/ota.spice build/squarelaw/bias.spice
+	$(call record,squarelaw,( $(SQUARELAW_RUNS) ),squarelaw chargesheet)
 
 # 200 mismatch samples of the yield row (1.62 V, 125 C) on the schematic, outside CI; the result is kept
 # even when it fails

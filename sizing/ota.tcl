@@ -160,6 +160,21 @@ proc ota::output_gain {sizes corner points fold sink output} {
     return [expr {[dict get $points M1 gm] * $up * $down / ($up + $down)}]
 }
 
+# Capacitor unit, feedback factor and load at a cap corner, from the Cgg of M1 and the output
+# junctions and overlaps of M6 and M8 in points
+proc ota::network {cap points} {
+    variable cap_unit
+    variable cap_factor
+    variable parasitic
+    variable misc_load
+    set unit [expr {$cap_unit * [dict get $cap_factor $cap]}]
+    set beta [expr {$unit / (2.0 * $unit + [dict get $parasitic $cap] + [dict get $points M1 cgg])}]
+    set junctions [expr {[dict get $points M6 cj] + [dict get $points M6 cgdo] + [dict get $points M8 cj] \
+        + [dict get $points M8 cgdo]}]
+    set load [expr {2.0 * $unit + $unit * (1.0 - $beta) + $misc_load + $junctions}]
+    return [list $unit $beta $load]
+}
+
 # CORNER FIGURES
 
 # sizes: name -> {type W L nf}; corner: dict of fits, sweeps and the sizing::corners fields
@@ -169,9 +184,6 @@ proc ota::evaluate {sizes corner currents} {
     variable dac_delay
     variable flip_resistance
     variable load_resistance
-    variable cap_unit
-    variable misc_load
-    variable cap_factor
     variable parasitic
     variable boltzmann
 
@@ -196,11 +208,7 @@ proc ota::evaluate {sizes corner currents} {
 
     # Feedback network
     set cap [dict get $corner cap]
-    set unit [expr {$cap_unit * [dict get $cap_factor $cap]}]
-    set beta [expr {$unit / (2.0 * $unit + [dict get $parasitic $cap] + [dict get $input cgg])}]
-    set junctions [expr {[dict get $points M6 cj] + [dict get $points M6 cgdo] + [dict get $points M8 cj] \
-        + [dict get $points M8 cgdo]}]
-    set load [expr {2.0 * $unit + $unit * (1.0 - $beta) + $misc_load + $junctions}]
+    lassign [network $cap $points] unit beta load
     set gm [dict get $input gm]
     set omega_u [expr {$beta * $gm / $load}]
     set tau [expr {1.0 / $omega_u}]

@@ -1,6 +1,7 @@
 set sizing_dir [file dirname [file normalize [info script]]]
 source [file join $sizing_dir device.tcl]
 source [file join $sizing_dir ota.tcl]
+source [file join $sizing_dir squarelaw.tcl]
 
 namespace eval sizing {
     variable root [file dirname $::sizing_dir]
@@ -110,8 +111,10 @@ proc sizing::fingers {name width {step 1}} {
 }
 
 # tt currents for the model, with the fixed sink's share of the tail taken from its fingers
-proc sizing::model_currents {sizes} {
-    variable currents
+proc sizing::model_currents {sizes {currents {}}} {
+    if {![dict size $currents]} {
+        set currents $sizing::currents
+    }
     set tail [lindex [dict get $sizes M3] 3]
     set copy [lindex [dict get $sizes M10] 3]
     return [dict replace $currents M10 [expr {[dict get $currents M3] * $copy / $tail}]]
@@ -129,8 +132,8 @@ proc sizing::size_fixed_sink {sizes} {
 }
 
 # Every corner must leave current for the CMFB sink once the fixed sink takes its share
-proc sizing::check_split {sizes fits} {
-    set currents [model_currents $sizes]
+proc sizing::check_split {sizes fits {currents {}}} {
+    set currents [model_currents $sizes $currents]
     dict for {name corner} $fits {
         if {[catch {ota::branch_currents $corner $currents} message]} {
             error "at $name: $message"
@@ -338,4 +341,20 @@ if {[info script] eq $::argv0} {
     sizing::check $sizes $fits
     sizing::write_sizes $sizing::output $sizes $fits
     puts "wrote $sizing::output"
+
+    # SQUARE-LAW SIZING FOR COMPARISON
+    set fits [squarelaw::fit_corners $fits]
+    dict for {name corner} $fits {
+        dict for {type by_length} [dict get $corner laws] {
+            dict for {length law} $by_length {
+                puts [format "square law %-11s %s L=%-4s k'=%.3e A/V^2 Vt=%.3f V error=%.1f%% over %d points" \
+                    $name $type $length [dict get $law kprime] [dict get $law vt] [expr {100 * [dict get $law error]}] \
+                    [dict get $law points]]
+            }
+        }
+    }
+    set result [squarelaw::size $fits]
+    set floor [squarelaw::size $fits floor]
+    squarelaw::write_sizes $squarelaw::output $result $floor $fits
+    puts "wrote $squarelaw::output"
 }

@@ -452,4 +452,104 @@ test split-7 {the sizes file lists both sinks and their copies} -body {
     lrange [sizing::device_lines $sizes] end-3 end
 } -result {{M10       20     1   2} {M11       20     1   2} {M12    96.00     1  48} {M13    96.00     1  48}}
 
+# SQUARE LAW
+
+# A 10 um device that follows I = (k'/2)(W/L)(Vgs - Vt)^2 above Vt exactly, with 1 pA below it
+proc square_sweep {kprime threshold length} {
+    set sweep [dict create vgs {} id {} gm {}]
+    for {set k 0} {$k <= 180} {incr k} {
+        set vgs [expr {0.01 * $k}]
+        set overdrive [expr {$vgs - $threshold}]
+        dict lappend sweep vgs $vgs
+        if {$overdrive > 0.0} {
+            dict lappend sweep id [expr {0.5 * $kprime * 10.0 / $length * $overdrive * $overdrive}]
+            dict lappend sweep gm [expr {$kprime * 10.0 / $length * $overdrive}]
+        } else {
+            dict lappend sweep id 1e-12
+            dict lappend sweep gm 0.0
+        }
+    }
+    return $sweep
+}
+
+test squarelaw-1 {the fit recovers k' and Vt of a square-law device} -body {
+    set law [squarelaw::fit [square_sweep 2e-4 0.45 0.5] 0.5]
+    list [near [dict get $law kprime] 2e-4 1e-6] [near [dict get $law vt] 0.45 1e-6] [expr {[dict get $law error] < 1e-9}]
+} -result {1 1 1}
+
+test squarelaw-2 {k' is per square, so a longer device of equal k' carries less current} -body {
+    set law [squarelaw::fit [square_sweep 1e-4 0.6 2.0] 2.0]
+    list [near [dict get $law kprime] 1e-4 1e-6] [near [dict get $law vt] 0.6 1e-6]
+} -result {1 1}
+
+test squarelaw-3 {the fit takes only the strong-inversion points, from 0.2 to 0.5 V of overdrive} -body {
+    # gm/ID = 2/(Vgs - Vt), between 4 and 10 per volt
+    set law [squarelaw::fit [square_sweep 2e-4 0.45 0.5] 0.5]
+    dict get $law points
+} -result 31
+
+test squarelaw-4 {a sweep that never reaches strong inversion fails} -body {
+    set sweep [square_sweep 2e-4 0.45 0.5]
+    dict for {name values} $sweep {
+        dict set sweep $name [lrange $values 0 60]
+    }
+    squarelaw::fit $sweep 0.5
+} -returnCodes error -match glob -result {*points in strong inversion, at least 8 wanted}
+
+test squarelaw-5 {overdrive and width are inverses at 100 uA, k' = 200 uA/V^2 and W/L = 10} -body {
+    set law {kprime 2e-4 vt 0.45}
+    list [format %.4f [squarelaw::overdrive $law 5.0 0.5 100e-6]] \
+        [format %.3f [squarelaw::width_for $law 0.5 100e-6 [expr {sqrt(0.1)}]]]
+} -result {0.3162 5.000}
+
+# The synthetic corner with a square law on every device
+proc square_corner {} {
+    set corner [synthetic_corner]
+    foreach type {nfet pfet} {
+        foreach length {0.5 1 2} {
+            dict set corner laws $type $length {kprime 2e-4 vt 0.45}
+        }
+    }
+    return $corner
+}
+
+test squarelaw-6 {first-order settling: slewing, then tau ln(dV_lin/eps) with gm = 2 I/Vov} -body {
+    set figures [squarelaw::evaluate $synthetic_sizes [square_corner] $synthetic_currents]
+    # 70 uA in a 20 um, L = 0.5 device: Vov = sqrt(2 I L/(k' W)), gm = 2 I/Vov
+    set overdrive [expr {sqrt(2.0 * 70e-6 * 0.5 / (2e-4 * 20.0))}]
+    set gm [expr {2.0 * 70e-6 / $overdrive}]
+    set tau [expr {[dict get $figures load_pf] * 1e-12 / ([dict get $figures beta] * $gm)}]
+    set linear_step [expr {140e-6 / ([dict get $figures beta] * $gm)}]
+    set expected [expr {1.5e-9 + $tau * (1.0 / $linear_step - 1.0) + $tau * log($linear_step * 5120.0)}]
+    list [near [dict get $figures gm_ms] [expr {$gm * 1e3}] 1e-9] [near [dict get $figures settle_ns] [expr {$expected * 1e9}] 1e-9]
+} -result {1 1}
+
+test squarelaw-7 {the tail sits Vt and the pair's overdrive below vcmi, less the body shift} -body {
+    set figures [squarelaw::evaluate $synthetic_sizes [square_corner] $synthetic_currents]
+    set overdrive [expr {sqrt(2.0 * 70e-6 * 0.5 / (2e-4 * 20.0))}]
+    near [dict get $figures tail_v] [expr {0.95 - 0.04 - 0.45 - $overdrive}] 1e-9
+} -result 1
+
+test squarelaw-11 {pair bounds: the floor at 0.2 V and the tail margin of 50 mV} -body {
+    # 70 uA in the pair: 8.75 um at 0.2 V; the tail device at 140 uA on 40 um leaves
+    # 0.95 - 0.04 - 0.45 - 0.1871 - 0.05 = 0.2229 V of overdrive, 7.04 um
+    set fits [dict create ss_hot [square_corner] ss_cold [square_corner]]
+    lmap width [squarelaw::pair_bounds $synthetic_sizes $fits $synthetic_currents] {format %.2f $width}
+} -result {8.75 7.04}
+
+test squarelaw-8 {currents scale with the input device in the charge-sheet proportions} -body {
+    set currents [squarelaw::currents 130e-6]
+    lmap name {M1 M3 M4 M6 M8} {format %.1f [expr {[dict get $currents $name] * 1e6}]}
+} -result {130.0 260.0 270.0 140.0 140.0}
+
+test squarelaw-9 {the tt currents line of a sizes file reads in uA} -body {
+    squarelaw::read_currents [file join $cases sizes_currents.txt]
+} -result {M1 209.0 M3 418.0 M4 434.1}
+
+test squarelaw-10 {a sizes file without currents gives none, a garbled line fails} -body {
+    list [squarelaw::read_currents [file join $cases sizes_sample.txt]] \
+        [catch {squarelaw::read_currents [file join $cases sizes_currents_garbled.txt]} message] \
+        [string match {*garbled current line*} $message]
+} -result {{} 1 1}
+
 cleanupTests

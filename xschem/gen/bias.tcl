@@ -1,10 +1,19 @@
 source [file join [file dirname [info script]] sch.tcl]
 
-set sizes [sch::read_sizes [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]]
+# An optional second argument names another sizes file, for a variant of the OTA outside the product
+set sizes_path [file join [file dirname [info script]] .. .. sizing ota_sizes.txt]
+if {[llength $argv] > 1} {
+    set sizes_path [lindex $argv 1]
+}
+set sizes [sch::read_sizes $sizes_path]
 
-# OTA currents at tt in uA, as the sizing script designs them; M10 and M12 split the folded branch
+# OTA currents at tt in uA, as the sizing script designs them or as the sizes file states them;
+# M10 and M12 split the folded branch
 source [file join [file dirname [info script]] .. .. sizing sizing.tcl]
-set design [dict map {name current} $sizing::currents {expr {$current * 1e6}}]
+set design [squarelaw::read_currents $sizes_path]
+if {![dict size $design]} {
+    set design [dict map {name current} $sizing::currents {expr {$current * 1e6}}]
+}
 
 # Replica of an OTA device at its current density and finger width; currents in uA
 proc replica {name current} {
