@@ -1,5 +1,3 @@
-# Measurements on whole-stage transients
-
 source [file join [file dirname [info script]] wave.tcl]
 
 namespace eval stage {}

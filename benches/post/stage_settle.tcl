@@ -1,5 +1,3 @@
-# Settling, step and gain error of the stage from stage_settle's transient
-
 source [file join [file dirname [info script]] stage.tcl]
 
 namespace eval stage_settle {
