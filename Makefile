@@ -7,7 +7,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout extracted plots sizing stage model test check signoff pending run-times crossings schematic-corners squarelaw yield200 clean
+.PHONY: all netlists schematics layout extracted plots datasheet-plots sizing stage model test check signoff pending run-times crossings schematic-corners squarelaw yield200 clean
 
 all: netlists stage
 
@@ -49,6 +49,12 @@ extracted: netlists layout
 # doc/layout-*.png, committed
 plots: layout
 	klayout -zz -r layout/plot.py
+
+# the datasheet's curves, committed as doc/plot-*.png; the yield histogram reads the samples of make yield200
+PLOT_RUN := build/signoff/plots
+datasheet-plots: netlists layout extracted
+	signoff sim $(CONFIG) model_agreement --corner tt,ss_cold -j 2 --out $(PLOT_RUN)
+	tclsh doc/plots/plots.tcl $(PLOT_RUN) build/signoff/yield200
 
 # sizing/ota_sizes.txt and sizing/ota_sizes_squarelaw.txt are generated here and committed
 sizing:

@@ -1,4 +1,4 @@
-set terminal pngcairo size 640,400 font ",10"
+set terminal pngcairo size 640,400 font ",10" noenhanced
 set output output
 set title title
 set logscale xy

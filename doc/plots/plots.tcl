@@ -45,8 +45,8 @@ gnuplot ota_ac.gp [file join $doc plot-ota-ac-tt.png] [dict create \
     data [file join $folder ota_ac ac.txt] \
     title "OTA open-loop gain and phase at tt, next stage as load (extracted)"]
 gnuplot noise.gp [file join $doc plot-noise-tt.png] [dict create \
-    data [file join $folder noise total_noise.txt] \
-    title "Differential output noise density at tt, 27 C, amplify phase (extracted)"]
+    data [file join $folder noise phase2_noise.txt] \
+    title "Amplify-phase noise density on the next stage caps, tt, 27 C (extracted)"]
 
 # YIELD HISTOGRAM
 set values [file join $scratch yield_settle.txt]

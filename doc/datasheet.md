@@ -103,11 +103,41 @@ The block rows run at the five corners and at four crossings (ss at 1.98 V and -
 
 ## Model
 
-MODEL_SECTION
+The stage model (model/jasra_stage.sv) is a timed real-number SystemVerilog model for the chip's simulations, described in doc/notes-model.md. The `model_agreement` bench takes its parameters at each corner from the block benches on the extracted OTA and CMFB, runs it on the settling bench's stimulus and compares its settling time with the transistors'. The figures below come from `signoff sim signoff/jasra.toml model_agreement -j 3` at commit bfb6502. The model's own settling is also held to 45 ns (model_settling, a row of ours).
+
+| figure | view | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | minimum | maximum |
+|---|---|---|---|---|---|---|---|---|
+| settle_err_pct, model against transistors (at most 10) | model | 9.29 | 2.37 | 7.09 | 0.71 | 7.95 | 0.71 | 9.29 |
+| model_settle_ns (at most 45) | model | 23.75 | 29.01 | 36.17 | 23.43 | 17.58 | 17.58 | 36.17 |
+| transistor_settle_ns | extracted | 26.18 | 29.71 | 33.78 | 23.26 | 19.10 | 19.10 | 33.78 |
+| GBW in the amplify loop (MHz) | extracted | 134.1 | 102.8 | 97.2 | 174.1 | 179.2 | 97.2 | 179.2 |
+| open-loop GBW, next stage as load (MHz) | extracted | 125.4 | 113.3 | 91.4 | 149.1 | 201.3 | 91.4 | 201.3 |
+| non-dominant pole (MHz) | extracted | 159.0 | 215.6 | 113.7 | 160.6 | 471.4 | 113.7 | 471.4 |
+| A0 (dB) | extracted | 75.7 | 73.7 | 73.3 | 76.1 | 72.8 | 72.8 | 76.1 |
+| slew current (uA) | extracted | 483 | 505 | 318 | 489 | 804 | 318 | 804 |
+| gm (mS) | extracted | 4.07 | 3.48 | 3.27 | 4.72 | 4.95 | 3.27 | 4.95 |
+| beta | extracted | 0.423 | 0.433 | 0.431 | 0.411 | 0.414 | 0.411 | 0.433 |
+| comparator offset without mismatch (mV) | schematic | -9.78 | -6.76 | -9.88 | -12.82 | -9.81 | -12.82 | -6.76 |
+| output noise at the corner's temperature (V^2) | extracted | 4.67e-8 | 5.03e-8 | 3.12e-8 | 4.47e-8 | 6.31e-8 | 3.12e-8 | 6.31e-8 |
+
+The sigma of Cs/Cf is 263 ppm from the kit's MIM matching figure. The model's self-checking bench in Icarus (`make model`, run by CI) checks 42 codes and residues against 2 vin - D vref and a reset in the middle of an amplify phase, and fails on any unknown output.
+
+![Settling at ss_cold, transistors and model](plot-settle-ss_cold.png)
+
+The plot shows the first full-scale step at ss_cold, the slowest corner, from the same run.
 
 ## Sizing method
 
-SIZING_SECTION
+The OTA is sized by the charge-sheet relation and the second-order envelope (doc/sizing.md). doc/sizing-comparison.md sizes the same OTA by square law with first-order settling for the same 40 ns target and simulates both in the stage (`make squarelaw`, schematic, commit bdd1b56; model figures from `tclsh sizing/sizing.tcl` at that commit).
+
+| design | corner | OTA current (uA, schematic) | OTA and bias power (mW, schematic) | settling, own model (ns) | settle_ns (schematic) | overshoot_pct (schematic) | dm_pm_deg (schematic) |
+|---|---|---|---|---|---|---|---|
+| charge sheet | ss_hot | 1060 | 2.12 | 33.6 | 23.1 | 0.0069 | 78.7 |
+| charge sheet | ss_cold | 672 | 1.34 | 38.1 | 32.8 | 0.22 | 72.0 |
+| square law | ss_hot | 854 | 1.75 | 36.4 | 35.6 | 0 | 84.2 |
+| square law | ss_cold | 542 | 1.12 | 40.0 | 36.5 | 0.0008 | 77.7 |
+
+On this stage the square-law design that can be built draws less current and does not ring, and it settles 12.6 ns slower at ss_hot. Its device law overstates gm in moderate inversion, where the tail's headroom puts its pair, so its unity-gain frequency lands 13% and 32% above the loop bench. A square-law pair held in strong inversion asks for 1.94 times the product's input current and leaves no tail headroom, so it was not simulated.
 
 ## Linearity and spectrum
 
@@ -115,11 +145,11 @@ RECORDS_SECTION
 
 ## Plots
 
-![Settling at ss_cold](plot-settle-ss_cold.png)
+The curves come from the model_agreement run of the model section (`make datasheet-plots` makes them again), at tt and 27 C, on the extracted OTA and CMFB.
 
 ![OTA gain and phase at tt](plot-ota-ac-tt.png)
 
-![Output noise density at tt](plot-noise-tt.png)
+![Amplify-phase noise density at tt](plot-noise-tt.png)
 
 ## Layout
 
