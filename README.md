@@ -17,6 +17,8 @@ The OTA is sized with the all-region charge-sheet relation q^2 + 2q = I_DS/I0 fi
  clk -------> phasegen --> p1 p1e p2 p2e and complements
 ```
 
+Every row of the specification is met at the five corners with the OTA and CMFB drawn and extracted, and the stage model settles within 9.3% of the transistors at every corner. One row of our own, bootswitch_overstress, is missed after nine recorded attempts and stands in signoff/pending.
+
 The datasheet (doc/datasheet.md) gives every figure at every corner, labelled model, schematic or extracted, with the run that made it. Design notes, with each failure met and its fix, are in doc/notes-*.md, and the review of the plan is doc/design_review.rst.
 
 ## Use
@@ -35,11 +37,23 @@ The project needs the sign-off command `signoff`, ngspice, xschem, Magic, KLayou
 
 The stage has no synthesised logic. Its decoder and phase generator are transistor cells simulated with the rest of the stage, so there is no OpenROAD flow, and the self-checking bench of the stage model in Icarus stands in for a logic bench.
 
+## Planted faults
+
+| patch in tests/faults | slip | caught by |
+|---|---|---|
+| decode_selects_swapped | selp and seln swapped in the decoder | function_tt in signoff/jasra.toml |
+| bias_startup_gate_on_nb | the start-up device's gate on nb instead of st, so it never kicks the core | bias_startup in signoff/jasra.toml |
+| bias_core_resistor_long | the bias core resistor drawn 36 um long instead of 26 um, which lowers every OTA current | model_settling, the model's own settling, in signoff/jasra.toml |
+| ota_pair_source_uncontacted | the input pair's source strips get no via to the tail strap | lvs in signoff/jasra_core.toml |
+
+Each patch is applied by `signoff run` to a copy of the project, which is rebuilt and run again.
+
 ## Departures from the plan
 
 - Cs = Cf = 1.3 pF (25.3 um square MIM) instead of the nominal 0.55 pF. The noise row allows 7.9e-8 V^2 at 125 C, where kT is 5.5e-21 J. The sampled charge alone gives 2kT(Cs + Cf + Cp)/Cf^2, which with 0.55 pF caps and the input pair's Cp near 0.25 pF is 4.9e-8 V^2 and leaves 3e-8 for the amplify phase. The first stage, with 0.7 pF caps, measured 6.0e-8 to 9.3e-8 V^2 in the amplify phase alone (schematic). At 1.3 pF, with Cp at 0.47 pF, the sampled term is 1.7e-8 to 2.3e-8 and the amplify term 3.3e-8 to 5.0e-8 V^2 over the corners (noise, extracted, commit f566290). The OTA's currents and widths were scaled by 1.86 to keep the settling time. Power at tt was then 2.31 mW, and it is 2.38 mW with the larger vbcm replica.
 - The switches are NMOS devices with bootstrapped gates (the bootswitch cell, 22 in the mdac) rather than transmission gates. At ss, 1.62 V and -40 C the two thresholds add to about 1.76 V, and a transmission gate measured 62 kOhm near mid-rail (doc/notes-switched-cap.md).
 - The phase generator holds p2 back behind p1 through an RC delay, so the comparators decide before p2 rises at ss, 1.98 V, -40 C. It costs 0.9 ns of the amplify window at ss_cold.
+- The model takes its GBW and non-dominant pole from the loop bench's loop gain rather than GBW from ota_ac, whose load lacks the feedback network, so that it follows the amplify loop at every corner (doc/notes-model.md).
 - The stage benches simulate the drawn cells with their parallel fingers merged, which signoff checks against the schematic. Magic's own netlist has one device per finger and ran four to five times slower with the same figures within 0.1 ns and 0.002% (doc/notes-layout.md).
 
 ## Layout of the project
