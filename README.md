@@ -137,7 +137,7 @@ The project needs the sign-off command `signoff`, ngspice, xschem, Magic, KLayou
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells; xschem/gen holds the scripts that type out the generated ones |
+| xschem/ | leaf cells. The OTA, the CMFB and the bootstrapped switch are drawn in xschem, and xschem/gen holds the scripts that type out the others |
 | spice/ | the stage (jasra) and the sub-converter (subadc), hand-written |
 | layout/ | the Magic scripts of the OTA and the CMFB, the finger merger of their extracted netlists, the plot script |
 | benches/ | ngspice decks of the sign-off benches, their Tcl measurements in benches/post, the block decks of the crossings run in benches/checks |

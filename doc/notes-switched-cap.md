@@ -13,7 +13,7 @@ Every switch whose node can sit between 0.6 and 1.0 V is a bootswitch cell: one 
 | out | the other side of the switch |
 | ck, ckb | on while ck is high |
 
-The cell is xschem/bootswitch.sch with its symbol, both written by xschem/gen/bootswitch.tcl. mdac names the symbol from the project root, because xschem looks for relative symbols from the folder it runs in.
+The cell is xschem/bootswitch.sch with its symbol xschem/bootswitch.sym, both edited in xschem. mdac names the symbol from the project root, because xschem looks for relative symbols from the folder it runs in.
 
 ## Design failures met
 

@@ -2,7 +2,7 @@
 
 The folded-cascode OTA is sized by a Tcl script from ngspice sweeps of the kit's own devices. We fit an all-region charge-sheet model to each device type and channel length, then size the amplifier for settling from the second-order step-response envelope. The method follows "Automated Design of Operational Transconductance Amplifiers using Reversed Geometric Programming" (sections 3.1 and 4.2 for the device model, section 3.2 with equation 4 and figure 3 for settling). We keep its equations and replace its optimizer with a scan, because the OTA currents are fixed by the power and settling budgets and only widths remain free.
 
-`tclsh sizing/sizing.tcl` regenerates `sizing/ota_sizes.txt`, which the OTA schematic must carry. An optional argument names the run folder (default `build/sizing`). The script sweeps seven corners, two ngspice runs at a time, and takes about 40 s. The OTA and bias schematics are then written by `tclsh xschem/gen/ota.tcl xschem/ota.sch` and `tclsh xschem/gen/bias.tcl xschem/bias.sch` (or `make schematics`), which read the sizes from that file.
+`tclsh sizing/sizing.tcl` regenerates `sizing/ota_sizes.txt`, which the OTA schematic must carry. An optional argument names the run folder (default `build/sizing`). The script sweeps seven corners, two ngspice runs at a time, and takes about 40 s. The bias schematic is then written by `tclsh xschem/gen/bias.tcl xschem/bias.sch` (or `make schematics`), which reads the sizes from that file. xschem/ota.sch is edited in xschem, so a new size set must be entered in it, and tests/ota_sizes.test fails until every W, L and nf matches the file.
 
 ## Device model
 
