@@ -69,17 +69,17 @@ module jasra_stage (
             count = $sscanf(line, "%s %f %s", name, value, rest);
             if (count != 2)
                 $fatal(1, "jasra_stage: garbled line in %0s: %0s", path, line);
-            if (name == "gbw_hz")         begin gbw_hz = value;         seen = seen | (1 << 0);   end
-            else if (name == "a0_db")          begin a0_db = value;          seen = seen | (1 << 1);   end
-            else if (name == "pole_hz")        begin pole_hz = value;        seen = seen | (1 << 2);   end
-            else if (name == "slew_a")         begin slew_a = value;         seen = seen | (1 << 3);   end
-            else if (name == "gm_s")           begin gm_s = value;           seen = seen | (1 << 4);   end
-            else if (name == "beta")           begin beta = value;           seen = seen | (1 << 5);   end
-            else if (name == "ratio_sigma")    begin ratio_sigma = value;    seen = seen | (1 << 6);   end
-            else if (name == "offset_v")       begin offset_v = value;       seen = seen | (1 << 7);   end
-            else if (name == "noise_v2")       begin noise_v2 = value;       seen = seen | (1 << 8);   end
-            else if (name == "rise_delay_ns")  begin rise_delay_ns = value;  seen = seen | (1 << 9);   end
-            else if (name == "fall_delay_ns")  begin fall_delay_ns = value;  seen = seen | (1 << 10);  end
+            if      (name == "gbw_hz")         begin gbw_hz        = value; seen = seen | (1 << 0); end
+            else if (name == "a0_db")          begin a0_db         = value; seen = seen | (1 << 1); end
+            else if (name == "pole_hz")        begin pole_hz       = value; seen = seen | (1 << 2); end
+            else if (name == "slew_a")         begin slew_a        = value; seen = seen | (1 << 3); end
+            else if (name == "gm_s")           begin gm_s          = value; seen = seen | (1 << 4); end
+            else if (name == "beta")           begin beta          = value; seen = seen | (1 << 5); end
+            else if (name == "ratio_sigma")    begin ratio_sigma   = value; seen = seen | (1 << 6); end
+            else if (name == "offset_v")       begin offset_v      = value; seen = seen | (1 << 7); end
+            else if (name == "noise_v2")       begin noise_v2      = value; seen = seen | (1 << 8); end
+            else if (name == "rise_delay_ns")  begin rise_delay_ns = value; seen = seen | (1 << 9); end
+            else if (name == "fall_delay_ns")  begin fall_delay_ns = value; seen = seen | (1 << 10); end
             else
                 $fatal(1, "jasra_stage: unknown parameter %0s in %0s", name, path);
         end
