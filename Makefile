@@ -9,7 +9,7 @@ CELLS := ota cmfb bias bootswitch mdac comparator ladder decode phasegen
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/xschem/%.spice)
 
-.PHONY: all netlists schematics layout extracted plots sizing stage model test check signoff pending run-times crossings schematic-corners yield200 clean
+.PHONY: all netlists schematics layout extracted plots sizing stage model test check signoff pending run-times crossings schematic-corners yield200 records linearity spectrum record-plots clean
 
 all: netlists stage
 
@@ -121,6 +121,30 @@ schematic-corners: netlists
 yield200: netlists
 	@mkdir -p doc/runs
 	-signoff sim $(CONFIG) stage_settle --schematic --samples 200 --out build/signoff/yield200 2>&1 | tee doc/runs/yield200.txt
+
+# MODEL RECORDS
+# Linearity and spectra of a pipeline around the stage model, outside CI, written to doc/runs/ even when
+# they fail. The parameter sets come from model_agreement in AGREEMENT, which is run there for any corner
+# that lacks one. The last corner is the slowest one. Each record runs two simulations at a time, so run
+# the records one after the other and never under make -j.
+AGREEMENT ?= build/signoff/agreement
+RECORD_CORNERS ?= tt ss_cold
+RECORD_STEP_NS ?= 0.1
+AGREEMENT_PARAMS = $(foreach corner,$(RECORD_CORNERS),$(AGREEMENT)/spec/model_agreement/$(corner)/model/params.txt)
+
+records:
+	status=0; $(MAKE) linearity || status=1; $(MAKE) spectrum || status=1; exit $$status
+
+linearity spectrum:
+	$(if $(filter-out $(wildcard $(AGREEMENT_PARAMS)),$(AGREEMENT_PARAMS)),$(MAKE) netlists layout extracted)
+	@mkdir -p doc/runs
+	tclsh model/records.tcl $@ -agreement $(AGREEMENT) -corners "$(RECORD_CORNERS)" -step $(RECORD_STEP_NS) \
+	  -out build/records > doc/runs/$@.txt 2>&1; status=$$?; cat doc/runs/$@.txt; exit $$status
+
+# doc/plot-*.png from the tt runs of the last records, committed
+record-plots:
+	gnuplot -e "table='build/records/ramp_tt.dat'; record='doc/runs/linearity.txt'; run='ramp_tt'; output='doc/plot-inl-dnl.png'" model/plot_linearity.gp
+	gnuplot -e "table='build/records/sine_tt.dat'; record='doc/runs/spectrum.txt'; run='sine_tt'; output='doc/plot-spectrum.png'" model/plot_spectrum.gp
 
 clean:
 	rm -rf build
