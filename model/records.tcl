@@ -167,6 +167,13 @@ proc records::finished {name channel log start} {
     incr running -1
 }
 
+proc records::show_times {results} {
+    puts ""
+    dict for {name result} $results {
+        puts "$name: $result"
+    }
+}
+
 # Names a failed run, with the end of its log
 proc records::check_run {results name} {
     variable settings
@@ -207,6 +214,7 @@ proc records::linearity {} {
     }
     puts ""
     set results [simulate $binary $runs]
+    show_times $results
 
     puts ""
     puts "== linearity by code density, model (ramp of [dict get $settings conversions] conversions from -0.51 to +0.51 V)"
@@ -274,6 +282,7 @@ proc records::spectrum {} {
     }
     puts ""
     set results [simulate $binary $runs]
+    show_times $results
 
     puts ""
     puts [format "== spectrum, model (%d points, %d cycles, %.3f V peak differential, 10 MS/s)" \
@@ -339,7 +348,7 @@ proc records::main {arguments} {
         error "at most two simulations run at a time"
     }
 
-    puts "Record $record of the stage model at commit [commit], step [dict get $settings step] ns."
+    puts "Written by model/records.tcl: $record record of the stage model at commit [commit], step [dict get $settings step] ns."
     agreement
     show_parameters
     $record

@@ -120,6 +120,8 @@ bias_startup is the longest run, 8 us of the whole stage from a supply ramp, and
 | `make crossings` | the block benches at the five corners and four crossings, outside CI (doc/runs/crossings.txt) |
 | `make schematic-corners` | the stage benches on the schematic at the five corners, outside CI (doc/runs/schematic-corners.txt) |
 | `make yield200` | 200 mismatch samples of the settling bench at 1.62 V and 125 C on the schematic, outside CI (doc/runs/yield200.txt) |
+| `make records` | linearity and spectrum of a 10-bit pipeline around the stage model at tt and ss_cold, outside CI (`make linearity` and `make spectrum`, doc/runs/linearity.txt and doc/runs/spectrum.txt, doc/notes-records.md) |
+| `make record-plots` | doc/plot-inl-dnl.png and doc/plot-spectrum.png from the last records |
 | `make run-times` | the wall time of every bench run in the last whole sign-off run, which CI prints at its end |
 | `make sizing` | refits the kit devices and writes sizing/ota_sizes.txt |
 | `make schematics` | types out the generated schematics from xschem/gen |
@@ -139,9 +141,10 @@ The project needs the sign-off command `signoff`, ngspice, xschem, Magic, KLayou
 |---|---|
 | xschem/ | leaf cells; xschem/gen holds the scripts that type out the generated ones |
 | spice/ | the stage (jasra) and the sub-converter (subadc), hand-written |
+| model/ | the stage model and its benches, the model_agreement command, the pipeline bench of the records with their measurements and plot scripts |
 | layout/ | the Magic scripts of the OTA and the CMFB, the finger merger of their extracted netlists, the plot script |
 | benches/ | ngspice decks of the sign-off benches, their Tcl measurements in benches/post, the block decks of the crossings run in benches/checks |
 | sizing/ | the charge-sheet fit and the OTA sizing script, with its emitted sizes |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, their inputs in tests/cases, planted faults in tests/faults |
-| doc/ | design review, design notes with their failures, sizing note, run records in doc/runs, layout plots |
+| doc/ | design review, design notes with their failures, sizing note, run records in doc/runs, layout and model record plots |
