@@ -30,6 +30,8 @@ The datasheet (doc/datasheet.md) gives every figure at every corner, labelled mo
 | `make model` | the stage model's self-checking bench in Icarus, with its reset test |
 | `make layout`, `make plots` | the Magic layouts in build/gds and their plots in doc/ |
 | `make crossings`, `make schematic-corners`, `make yield200` | records outside CI, kept in doc/runs/ even when they fail |
+| `make records`, `make record-plots` | linearity and spectrum of a 10-bit pipeline around the stage model at tt and ss_cold, outside CI (doc/runs/linearity.txt, doc/runs/spectrum.txt, doc/notes-records.md), and their plots |
+| `make datasheet-plots` | the datasheet's settling, gain, noise and yield plots from a model_agreement run and the yield200 samples |
 | `make squarelaw` | the square-law OTA against the charge-sheet OTA in the stage at ss_hot and ss_cold (doc/sizing-comparison.md) |
 | `make sizing`, `make schematics` | refit the devices and write sizing/ota_sizes.txt, type out the generated schematics |
 
@@ -62,10 +64,10 @@ Each patch is applied by `signoff run` to a copy of the project, which is rebuil
 |---|---|
 | xschem/ | leaf cells. The OTA, the CMFB and the bootstrapped switch are drawn in xschem, and xschem/gen holds the scripts that type out the others |
 | spice/ | the stage (jasra) and the sub-converter (subadc), hand-written |
+| model/ | the stage model and its benches, the model_agreement command, the pipeline bench of the records with their measurements and plot scripts |
 | layout/ | the Magic scripts of the OTA and the CMFB, the finger merger of their extracted netlists, the plot script |
 | benches/ | ngspice decks of the sign-off benches, their Tcl measurements in benches/post, the block decks of the crossings run in benches/checks |
 | sizing/ | the charge-sheet fit and the OTA sizing script, with its emitted sizes and the square-law comparison |
-| model/ | the stage's real-number SystemVerilog model, its benches and the model_agreement command |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | tcltest files, their inputs in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design review, design notes with their failures, sizing notes, run records in doc/runs, plots and their gnuplot scripts |
