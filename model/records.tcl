@@ -32,23 +32,22 @@ proc records::params_path {corner} {
     file join [dict get $settings agreement] spec model_agreement $corner model params.txt
 }
 
-# Runs model_agreement at the corners whose parameter set is missing, two simulations at a time,
-# and leaves the commit beside the run because signoff empties its folder first
+# Runs model_agreement two simulations at a time when a corner lacks its parameter set, and leaves the
+# commit beside the run. signoff empties its folder first, so every corner runs again.
 proc records::agreement {} {
     variable settings
-    set missing {}
-    foreach corner [dict get $settings corners] {
-        if {![file exists [params_path $corner]]} {
-            lappend missing $corner
-        }
+    set corners [dict get $settings corners]
+    set missing 0
+    foreach corner $corners {
+        incr missing [expr {![file exists [params_path $corner]]}]
     }
-    if {![llength $missing]} {
+    if {!$missing} {
         puts "Parameter sets taken from [dict get $settings agreement]."
         return
     }
     set folder [dict get $settings agreement]
-    set command [list signoff sim signoff/jasra.toml model_agreement --corner [join $missing ,] \
-                     -j [expr {min(2, [llength $missing])}] --out $folder]
+    set command [list signoff sim signoff/jasra.toml model_agreement --corner [join $corners ,] \
+                     -j [expr {min(2, [llength $corners])}] --out $folder]
     puts "\$ $command"
     set failed [catch {exec {*}$command 2>@1} output]
     puts $output
