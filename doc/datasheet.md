@@ -141,7 +141,24 @@ On this stage the square-law design that can be built draws less current and doe
 
 ## Linearity and spectrum
 
-RECORDS_SECTION
+Linearity and spectrum need tens of thousands of conversions, so they run on the stage model as the first stage of a 10-bit pipeline whose later stages are ideal, with digital correction (`make records`, doc/notes-records.md). The parameter sets come from model_agreement at tt and ss_cold, the slowest corner in the model. The figures are model figures from the records doc/runs/linearity.txt and doc/runs/spectrum.txt, run at commit 7d7e786 on parameter sets that model_agreement wrote at commit 568130f, whose model and benches are the same.
+
+| corner | DNL (LSB) | INL (LSB) | missing codes | SNDR (dB) | SFDR (dB) | ENOB |
+|---|---|---|---|---|---|---|
+| tt | +0.147 / -0.155 | +0.097 / -0.153 | 0 | 60.73 | 82.52 | 9.80 |
+| ss_cold | +0.131 / -0.155 | +0.155 / -0.140 | 0 | 60.90 | 80.82 | 9.82 |
+
+| Cs/Cf mismatch at tt, 40 fixed seeds | minimum | median | maximum |
+|---|---|---|---|
+| SNDR (dB) | 60.57 | 60.73 | 60.77 |
+| SFDR (dB) | 76.72 | 82.63 | 83.98 |
+| ENOB | 9.77 | 9.80 | 9.80 |
+
+The ramp has 65536 conversions from -0.51 to +0.51 V, and the sine is a 4096-point coherent tone of 1031 cycles at -0.5 dBFS. The SNDR is set by quantization and the stage's noise. The records leave out the next stage's kick and the input switch's distortion.
+
+![INL and DNL at tt](plot-inl-dnl.png)
+
+![Spectrum at tt](plot-spectrum.png)
 
 ## Plots
 
