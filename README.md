@@ -50,6 +50,23 @@ The stage has no synthesised logic. Its decoder and phase generator are transist
 
 Each patch is applied by `signoff run` to a copy of the project, which is rebuilt and run again.
 
+## CI time
+
+The whole of `.ci/run` passed in 45 minutes on 8 cores on a clean clone with an empty HOME (commit 5cfee84), against the aim of 30, while the model records used one or two of the cores for part of that time. signoff/jasra.toml ends SIGNOFF OPEN with bootswitch_overstress as its one open row, in 1581 s of spec and 881 s of planted faults, and signoff/jasra_core.toml ends SIGNOFF PASS in about 2.5 minutes. The table gives wall seconds of each run with one ngspice thread, from `make run-times` at the end of that run. model_agreement runs its six benches one after another in each corner's run, and `make run-times` counts each of those bench folders as a run, so its line there reads 40 runs; the table gives the five corner runs.
+
+| bench | runs | one run (s) | all runs (s) |
+|---|---|---|---|
+| stage_settle | 5 + 80 samples | 83.0 | 7059 |
+| stage_function | 5 | 71.4 | 357 |
+| ota_ac | 5 | 52.9 | 265 |
+| loop | 5 | 67.1 | 335 |
+| noise | 5 | 86.9 | 435 |
+| bias_startup | 5 | 323.0 | 1615 |
+| bootswitch_stress | 5 | 53.2 | 266 |
+| comparator_offset | 30 samples | 10.6 | 318 |
+| model_agreement | 5 | 243 | 1213 |
+| sizing_fit | 1 | 1.6 | 2 |
+
 ## Departures from the plan
 
 - Cs = Cf = 1.3 pF (25.3 um square MIM) instead of the nominal 0.55 pF. The noise row allows 7.9e-8 V^2 at 125 C, where kT is 5.5e-21 J. The sampled charge alone gives 2kT(Cs + Cf + Cp)/Cf^2, which with 0.55 pF caps and the input pair's Cp near 0.25 pF is 4.9e-8 V^2 and leaves 3e-8 for the amplify phase. The first stage, with 0.7 pF caps, measured 6.0e-8 to 9.3e-8 V^2 in the amplify phase alone (schematic). At 1.3 pF, with Cp at 0.47 pF, the sampled term is 1.7e-8 to 2.3e-8 and the amplify term 3.3e-8 to 5.0e-8 V^2 over the corners (noise, extracted, commit f566290). The OTA's currents and widths were scaled by 1.86 to keep the settling time. Power at tt was then 2.31 mW, and it is 2.38 mW with the larger vbcm replica.

@@ -43,7 +43,7 @@ The five sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C, R and C h
 
 ## Performance
 
-The stage benches simulate the drawn OTA and CMFB from their extracted netlists, with parallel fingers merged (doc/notes-layout.md), and every other block from its xschem netlist. Extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` in the CI run of commit 639fdf3 (clean clone, empty HOME). Schematic figures come from `make schematic-corners` at the same commit (doc/runs/schematic-corners.txt). In that record four runs timed out at 30 minutes because other records shared the machine, so bias_startup at tt, ss_hot and ss_cold and noise at ss_hot_rlow come from `signoff sim signoff/jasra.toml BENCH --corner C --schematic` at the same commit. The circuits have not changed since that commit. The typical figure is the tt column. Noise is judged at 125 C at every corner, so ss_hot and ss_cold read the same there. Power is 2.38 mW at tt (schematic and extracted), against at most 2.7 mW.
+The stage benches simulate the drawn OTA and CMFB from their extracted netlists, with parallel fingers merged (doc/notes-layout.md), and every other block from its xschem netlist. Extracted figures come from the whole sign-off run `signoff run signoff/jasra.toml` in the CI run of commit 5cfee84 (clean clone, empty HOME), which gave the figures of the CI run of commit 639fdf3 to the digits shown except bootswitch_overstress at ss_cold (146 mV against 150). Schematic figures come from `make schematic-corners` at commit 639fdf3 (doc/runs/schematic-corners.txt). In that record four runs timed out at 30 minutes because other records shared the machine, so bias_startup at tt, ss_hot and ss_cold and noise at ss_hot_rlow come from `signoff sim signoff/jasra.toml BENCH --corner C --schematic` at that commit. The circuits have not changed since then. The OTA, CMFB and bootswitch schematics were redrawn with wires, and their netlists hold the same devices on the same nets. The typical figure is the tt column. Noise is judged at 125 C at every corner, so ss_hot and ss_cold read the same there. Power is 2.38 mW at tt (schematic and extracted), against at most 2.7 mW.
 
 | row | limit | view | tt (typical) | ss_hot | ss_cold | ff_cold | ss_hot_rlow | minimum | maximum |
 |---|---|---|---|---|---|---|---|---|---|
@@ -76,21 +76,21 @@ The stage benches simulate the drawn OTA and CMFB from their extracted netlists,
 | startup_cm (mV) | at most 10 | schematic | 1.41 | 1.09 | 4.19 | 0.99 | 5.52 | 0.99 | 5.52 |
 |  |  | extracted | 1.24 | 0.93 | 4.04 | 0.78 | 5.86 | 0.78 | 5.86 |
 | bootswitch_overstress (mV) | at most 50 | schematic | 148 | 116 | 146 | 157 | 122 | 116 | 157 |
-|  |  | extracted | 151 | 115 | 150 | 156 | 124 | 115 | 156 |
+|  |  | extracted | 151 | 115 | 146 | 156 | 124 | 115 | 156 |
 
 bootswitch_overstress is a row of our own and the one row missed. It stays in signoff/pending after nine recorded attempts (doc/notes-switched-cap.md).
 
-The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 639fdf3). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
+The OTA alone on the extracted core (`signoff run signoff/jasra_core.toml`, its one row) gives dc_gain from 72.8 dB (ss_hot_rlow) to 76.1 dB (ff_cold) against at least 68, and signoff passes that configuration whole (SIGNOFF PASS in the CI run of commit 5cfee84). Its chord gain over the residue swing is 70.7 dB at ss_hot_rlow and 75.4 dB at tt, and its unity-gain frequency with the next stage as load is 125 MHz at tt (ota_ac, extracted).
 
 ## Mismatch
 
-The mismatch rows come from the same CI run (extracted, fixed seeds, at 1.62 V and 125 C).
+The mismatch rows come from the CI run of commit 5cfee84 (extracted, fixed seeds, at 1.62 V and 125 C).
 
 | row | limit | tt | ss_hot | status |
 |---|---|---|---|---|
 | settle_yield, 40 samples | at least 0.95 | 40 of 40 | 40 of 40 | met; the slowest sample settles in 24.6 ns at tt and 31.2 ns at ss_hot |
 | gain_error_spread, sigma of 40 samples (%) | reported | 0.0033 (mean 0.081) | 0.0044 (mean 0.069) | stretch |
-| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.58 | 8.78 | met |
+| settle_cm_mismatch, worst of 40 samples (mV) | at most 10 | 7.60 | 8.77 | met |
 | comparator_offset, mean and 3 sigma of 30 samples at tt (mV) | within +/-125 | -29.6 to +9.7 | | met |
 
 `make yield200` ran 200 samples of the settling bench at each of tt and ss_hot, 1.62 V and 125 C, on the schematic at commit c053cd2 (doc/runs/yield200.txt). All 400 samples settle, the slowest in 25.8 ns at tt and 31.1 ns at ss_hot. The gain error's sigma is 0.0030% and 0.0039%. The output common mode has a sigma of 2.0 and 1.9 mV and exceeds 10 mV in 2 of the 400 samples, 14.4 mV at worst (sample 106 at tt, which was also the worst at 19.3 mV with the one-twelfth replica). That sample lies about seven sigma out, so something besides the replica sets it, and it has not been traced.
@@ -103,7 +103,7 @@ The block rows run at the five corners and at four crossings (ss at 1.98 V and -
 
 ## Model
 
-The stage model (model/jasra_stage.sv) is a timed real-number SystemVerilog model for the chip's simulations, described in doc/notes-model.md. The `model_agreement` bench takes its parameters at each corner from the block benches on the extracted OTA and CMFB, runs it on the settling bench's stimulus and compares its settling time with the transistors'. The figures below come from `signoff sim signoff/jasra.toml model_agreement -j 3` at commit bfb6502. The model's own settling is also held to 45 ns (model_settling, a row of ours).
+The stage model (model/jasra_stage.sv) is a timed real-number SystemVerilog model for the chip's simulations, described in doc/notes-model.md. The `model_agreement` bench takes its parameters at each corner from the block benches on the extracted OTA and CMFB, runs it on the settling bench's stimulus and compares its settling time with the transistors'. The figures below come from `signoff sim signoff/jasra.toml model_agreement -j 3` at commit bfb6502, and the whole sign-off run in the CI run of commit 5cfee84 gave the same settle_err_pct and model_settle_ns at every corner. The model's own settling is also held to 45 ns (model_settling, a row of ours).
 
 | figure | view | tt | ss_hot | ss_cold | ff_cold | ss_hot_rlow | minimum | maximum |
 |---|---|---|---|---|---|---|---|---|
