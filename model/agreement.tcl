@@ -5,7 +5,6 @@ source [file join $root benches post loop.tcl]
 
 namespace eval agreement {
     variable benches {ota_ac ota_slew loop noise comparator_offset stage_settle}
-    variable pi [expr {acos(-1)}]
 }
 
 # BLOCK BENCHES
@@ -67,15 +66,7 @@ proc agreement::run_bench {root bench header netlist folder} {
 
 # Differential loop gain magnitude per frequency, from the loop bench's two injections
 proc agreement::loop_magnitude {folder} {
-    set voltage [wave::read [file join $folder dm_voltage.txt]]
-    set current [wave::read [file join $folder dm_current.txt]]
-    set frequency [dict get $voltage frequency]
-    if {$frequency ne [dict get $current frequency]} {
-        error "loop runs have different frequencies"
-    }
-    set gains [loop::loop_gain [dict get $voltage ota_re] [dict get $voltage ota_im] \
-        [dict get $voltage load_re] [dict get $voltage load_im] \
-        [dict get $current probe_re] [dict get $current probe_im]]
+    lassign [loop::gains $folder dm] frequency gains
     return [list $frequency [lmap gain $gains {expr {hypot([lindex $gain 0], [lindex $gain 1])}}]]
 }
 

@@ -170,9 +170,9 @@ module jasra_stage (
             ideal = 0.0;
         end else begin
             sampled = vin;
-            dhi <= sampled + offset_v > 0.25 * vref;
-            dlo <= sampled + offset_v > -0.25 * vref;
             decision = sampled + offset_v > 0.25 * vref ? 1 : (sampled + offset_v > -0.25 * vref ? 0 : -1);
+            dhi <= decision == 1;
+            dlo <= decision != -1;
             ideal = (1.0 + ratio) * sampled - decision * ratio * vref
                     + $sqrt(noise_v2) * $dist_normal(noise_seed, 0, 1000000) / 1.0e6;
         end

@@ -148,17 +148,21 @@ proc loop::print_switches {folder} {
     wave::figure ron_difference_pct $worst
 }
 
-proc loop::mode {folder name} {
+# Frequencies and loop gains of one mode from its voltage and current runs
+proc loop::gains {folder name} {
     set voltage [wave::read [file join $folder ${name}_voltage.txt]]
     set current [wave::read [file join $folder ${name}_current.txt]]
     set frequency [dict get $voltage frequency]
     if {$frequency ne [dict get $current frequency]} {
         error "$name runs have different frequencies"
     }
-    set gains [loop_gain [dict get $voltage ota_re] [dict get $voltage ota_im] \
+    list $frequency [loop_gain [dict get $voltage ota_re] [dict get $voltage ota_im] \
         [dict get $voltage load_re] [dict get $voltage load_im] \
         [dict get $current probe_re] [dict get $current probe_im]]
-    phase_margin $frequency $gains
+}
+
+proc loop::mode {folder name} {
+    phase_margin {*}[gains $folder $name]
 }
 
 proc loop::main {folder} {
