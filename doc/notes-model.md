@@ -51,3 +51,12 @@ Settling time is the last exit from a 195 uV band, so it jumps as a ringing peak
 5. The tanh form with a loop delay fitted to the excess phase: -6%, -8%, +11%, +4%, -24%. The delay made the hot corners ring.
 
 The clip with the fitted magnitude and no delay gave -9%, -2%, +8%, +1%, -7% in the script and the figures of the table above as the model. Adding the charge that the flip switch shares with the output as p2 starts (about 0.25 V in the first nanosecond on transistors, 0.18 V by the caps) moved tt to -16% and was left out, since the transistor bench's step already includes that movement.
+
+## Failures met
+
+- **Parameter path cut short.** The first reader held the +jasra_params path in a 64-character vector, so signoff's run folders came out truncated and the file did not open at four corners. The reader now uses SystemVerilog strings.
+- **String case in Icarus.** A `case` on the parameter name compared a string with a 104-bit constant and failed in vvp with an operand width error. The names are now compared in an if-else chain.
+- **Unknown-output check.** `$isunknown` on a concatenation returned 1 for known values in Icarus 13, so the reset test flagged every edge. The bench now tests `(^{dhi, dlo, p2, p2e}) === 1'bx`, which is x exactly when a bit is x or z.
+- **Bench one conversion late.** The first self-checking bench read the residue at the next p2e fall after setting the input, which belonged to the previous conversion. It now waits for the sampling edge first.
+- **Far pole unstable.** A test set with the second pole at 1 THz made the 20 ps Runge-Kutta step diverge to NaN. Each step is now cut so that omega_p times the part stays below 0.5.
+- **A fault that broke the bench instead.** The first candidate for the model's planted fault halved the OTA tail's fingers. The CMFB could not absorb the extra branch current, ota_ac's output common mode fell to 0.09 V, and model_agreement stopped without a figure. The planted fault lengthens the bias core resistor instead, which scales every OTA current together and moves the model's settling (70.2 ns at ss_cold).
