@@ -125,3 +125,8 @@ Design review
      - low
      - Run at c053cd2: all 400 settle, 2 over 10 mV of CM.
      - doc/runs/yield200.txt
+   * - R15
+     - Docs left vkick unexplained and said per-finger netlists match merged ones beyond tt (function_cm 13.2 mV at ss_hot_rlow).
+     - medium
+     - vkick and its share k stated; the per-finger claim narrowed to tt, with its cause.
+     - datasheet Model, README departures

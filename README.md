@@ -73,7 +73,7 @@ The whole of `.ci/run` passed in 45 minutes on 8 cores on a clean clone with an 
 - The switches are NMOS devices with bootstrapped gates (the bootswitch cell, 22 in the mdac) rather than transmission gates. At ss, 1.62 V and -40 C the two thresholds add to about 1.76 V, and a transmission gate measured 62 kOhm near mid-rail (doc/notes-switched-cap.md).
 - The phase generator holds p2 back behind p1 through an RC delay, so the comparators decide before p2 rises at ss, 1.98 V, -40 C. It costs 0.9 ns of the amplify window at ss_cold.
 - The model takes its GBW and non-dominant pole from the loop bench's loop gain rather than GBW from ota_ac, whose load lacks the feedback network, so that it follows the amplify loop at every corner (doc/notes-model.md).
-- The stage benches simulate the drawn cells with their parallel fingers merged, which signoff checks against the schematic. Magic's own netlist has one device per finger and ran four to five times slower with the same figures within 0.1 ns and 0.002% (doc/notes-layout.md).
+- The stage benches simulate the drawn cells with their parallel fingers merged, which signoff checks against the schematic. Magic's own netlist has one device per finger and ran four to five times slower; at tt it gave the same figures within 0.1 ns and 0.002% (Layout notes, Stage runs four to five times slower on the extracted OTA). At the slow and fast corners the two forms differ: the kit's corner models scale a device's threshold shift by a factor that falls with W, the width of all its fingers, so a lone finger shifts further than a finger of a multi-finger device, which moves the output common mode. On Magic's netlists of the OTA and CMFB, function_cm fails at ss_hot_rlow with 13.2 mV (at most 10) where the merged ones give 6.0 mV, and both give 1.33 mV at tt (extracted, `signoff sim signoff/jasra.toml stage_function --corner C` at commit 9ffb3de, with the cells' `extracted` entries set to Magic's netlists for the per-finger runs).
 
 ## Layout of the project
 
