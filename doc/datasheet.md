@@ -120,7 +120,7 @@ The stage model (model/jasra_stage.sv) is a timed real-number SystemVerilog mode
 | comparator offset without mismatch (mV) | schematic | -9.78 | -6.76 | -9.88 | -12.82 | -9.81 | -12.82 | -6.76 |
 | output noise at the corner's temperature (V^2) | extracted | 4.67e-8 | 5.03e-8 | 3.12e-8 | 4.47e-8 | 6.31e-8 | 3.12e-8 | 6.31e-8 |
 
-vkick is the differential output at which the amplify phase starts, read as clk falls: the charge that the next stage's Cs and Cf bring back to our reset outputs. A chip simulation sets it to k (Cs2 vs2 + Cf2 vf2)/(Cs2 + Cf2), with vs2 = D2 vref and vf2 the next stage's residue, which is about k times our residue at the previous fall of p2e. With the load of the operating conditions k is 0.625 at tt, kick_v over the settling bench's 1.1 V preset, and 0.617 at a 0.5 V preset (extracted, `signoff sim signoff/jasra.toml model_agreement --corner tt` and `signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0 --at preset=0.25` at commit 9ffb3de); model_agreement prints kick_v at every corner. With vkick at 0 the model settles early, 16.9 ns at tt against 23.7 ns with kick_v (model, that run's model bench with +kick_v=0) and 26.2 ns on the transistors (extracted), and is not held to model_settle.
+vkick is the differential output at which the amplify phase starts, read as clk falls: the charge that the next stage's Cs and Cf bring back to our reset outputs. A chip simulation sets it to k (Cs2 vs2 + Cf2 vf2)/(Cs2 + Cf2), with vs2 = D2 vref and vf2 the next stage's residue, which is about k times our residue at the previous fall of p2e. With the load of the operating conditions k is 0.625 at tt, kick_v over the settling bench's 1.1 V preset, and 0.617 at a 0.5 V preset (extracted, `signoff sim signoff/jasra.toml model_agreement --corner tt` and `signoff sim signoff/jasra.toml stage_settle --corner tt --samples 0 --at preset=0.25` at commit 9ffb3de); model_agreement prints kick_v at every corner. With vkick at 0 the model settles early, in 16.9 ns at tt (model, that run's model bench with +kick_v=0) against the table's model_settle_ns and transistor_settle_ns, and is not held to model_settle.
 
 The sigma of Cs/Cf is 263 ppm from the kit's MIM matching figure. The model's self-checking bench in Icarus (`make model`, run by CI) checks 42 codes and residues against 2 vin - D vref and a reset in the middle of an amplify phase, and fails on any unknown output.
 
